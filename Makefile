@@ -70,8 +70,9 @@ help:
 bench: $(STAMP)
 	$(PY) tools/bench_runner.py $(if $(JOBS),--workers $(JOBS)) | tee cells/sram6t/reports/bench.txt
 
-# assist neighbour (issue 5): VGND and VBL sweeps x 40 MC, drawn-block levels -> cells/assist/datasheet.md
-assist: $(STAMP)
+# assist neighbour (issues 5, 10): the drawn (extracted) blocks in DC and in time, 40 MC,
+# Vmin gain, design sweeps -> cells/assist/datasheet.md (~1 h at 2 workers)
+assist: $(STAMP) $(ASSIST_PEX_OUT)
 	$(VENV)/bin/bitcellmargins characterize --plan plans/assist.yaml --out build/assist --no-datasheet $(if $(JOBS),--workers $(JOBS))
 	$(VENV)/bin/bitcellmargins assist-report --results build/assist/results.csv --out cells/assist/datasheet.md
 
@@ -80,13 +81,14 @@ patterns: $(STAMP)
 	$(VENV)/bin/bitcellmargins patterns --out build/array16x16 $(if $(JOBS),--workers $(JOBS))
 
 # Vmin per operation and corner (issue 6) -> cells/sram6t/vmin.md
-vmin: $(STAMP)
+vmin: $(STAMP) $(ASSIST_PEX_OUT)
 	$(VENV)/bin/bitcellmargins characterize --plan plans/vmin.yaml --out build/vmin --no-datasheet $(if $(JOBS),--workers $(JOBS))
 	$(VENV)/bin/bitcellmargins vmin-report --results build/vmin/results.csv --out cells/sram6t/vmin.md
 
 # supply rejection (issue 5): ripple/droop/bounce during a read over plans/supply.yaml -> cells/sram6t/supply.md
 supply: $(STAMP)
 	$(VENV)/bin/bitcellmargins characterize --plan plans/supply.yaml --out build/supply --no-datasheet $(if $(JOBS),--workers $(JOBS))
+	$(PY) tools/supply_highsigma.py --workers $(or $(JOBS),2)
 	$(VENV)/bin/bitcellmargins supply-report --results build/supply/results.csv --out cells/sram6t/supply.md \
 	  --dc-statistics cells/sram6t/statistics.csv
 

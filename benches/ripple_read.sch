@@ -177,40 +177,52 @@ C {lab_pin.sym} 240 630 1 0 {name=l143 sig_type=std_logic lab=0}
 C {vsource.sym} -600 900 0 0 {name=VRDD value="'vcell'" savecurrent=false}
 C {lab_pin.sym} -600 870 3 0 {name=l144 sig_type=std_logic lab=ndd1}
 C {lab_pin.sym} -600 930 1 0 {name=l145 sig_type=std_logic lab=0}
-C {bsource.sym} -480 900 0 0 {name=BRIP VAR=V FUNC="v(nsin)*v(ngate)" m=1}
+C {bsource.sym} -480 900 0 0 {name=BRIP VAR=V FUNC="(v(nsin)+v(nsq))*v(ngate)" m=1}
 C {lab_pin.sym} -480 870 3 0 {name=l146 sig_type=std_logic lab=ndd2}
 C {lab_pin.sym} -480 930 1 0 {name=l147 sig_type=std_logic lab=ndd1}
 C {vsource.sym} -480 1300 0 0 {name=VRSIN value="dc 0 sin(0 0 1e6 0 0 0)" savecurrent=false}
 C {lab_pin.sym} -480 1270 3 0 {name=l148 sig_type=std_logic lab=nsin}
 C {lab_pin.sym} -480 1330 1 0 {name=l149 sig_type=std_logic lab=0}
+C {vsource.sym} -600 1300 0 0 {name=VRSQ value="dc 0 pulse(0 0 0 2e-11 2e-11 1e-6 2e-6)" savecurrent=false}
+C {lab_pin.sym} -600 1270 3 0 {name=l150 sig_type=std_logic lab=nsq}
+C {lab_pin.sym} -600 1330 1 0 {name=l151 sig_type=std_logic lab=0}
+C {vsource.sym} -240 1300 0 0 {name=VGSIN value="dc 0 sin(0 0 1e6 0 0 0)" savecurrent=false}
+C {lab_pin.sym} -240 1270 3 0 {name=l152 sig_type=std_logic lab=ngsin}
+C {lab_pin.sym} -240 1330 1 0 {name=l153 sig_type=std_logic lab=0}
+C {vsource.sym} -120 1300 0 0 {name=VGSQ value="dc 0 pulse(0 0 0 2e-11 2e-11 1e-6 2e-6)" savecurrent=false}
+C {lab_pin.sym} -120 1270 3 0 {name=l154 sig_type=std_logic lab=ngsq}
+C {lab_pin.sym} -120 1330 1 0 {name=l155 sig_type=std_logic lab=0}
 C {vsource.sym} -360 1300 0 0 {name=VGATE value="dc 0 pulse(0 1 0 1e-10 5e-11 6e-10 2e-9)" savecurrent=false}
-C {lab_pin.sym} -360 1270 3 0 {name=l150 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} -360 1330 1 0 {name=l151 sig_type=std_logic lab=0}
+C {lab_pin.sym} -360 1270 3 0 {name=l156 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} -360 1330 1 0 {name=l157 sig_type=std_logic lab=0}
 C {vsource.sym} -360 900 0 0 {name=VRSTEP value="dc 0 pulse(0 0 1e-9 2e-11 2e-11 1e-6 2e-6)" savecurrent=false}
-C {lab_pin.sym} -360 870 3 0 {name=l152 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} -360 930 1 0 {name=l153 sig_type=std_logic lab=ndd2}
+C {lab_pin.sym} -360 870 3 0 {name=l158 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} -360 930 1 0 {name=l159 sig_type=std_logic lab=ndd2}
 C {res.sym} -240 900 0 0 {name=RDD value="2" m=1}
-C {lab_pin.sym} -240 870 3 0 {name=l154 sig_type=std_logic lab=vdds}
-C {lab_pin.sym} -240 930 1 0 {name=l155 sig_type=std_logic lab=nddr}
+C {lab_pin.sym} -240 870 3 0 {name=l160 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} -240 930 1 0 {name=l161 sig_type=std_logic lab=nddr}
 C {ind.sym} -120 900 0 0 {name=LDD value="50p" m=1}
-C {lab_pin.sym} -120 870 3 0 {name=l156 sig_type=std_logic lab=nddr}
-C {lab_pin.sym} -120 930 1 0 {name=l157 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -120 870 3 0 {name=l162 sig_type=std_logic lab=nddr}
+C {lab_pin.sym} -120 930 1 0 {name=l163 sig_type=std_logic lab=vcp}
 C {capa.sym} 0 900 0 0 {name=CDEC value="100f" m=1}
-C {lab_pin.sym} 0 870 3 0 {name=l158 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 0 930 1 0 {name=l159 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 0 870 3 0 {name=l164 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 0 930 1 0 {name=l165 sig_type=std_logic lab=vgp}
 C {vsource.sym} -600 1100 0 0 {name=VRGND value="'vgnd'" savecurrent=false}
-C {lab_pin.sym} -600 1070 3 0 {name=l160 sig_type=std_logic lab=ngg1}
-C {lab_pin.sym} -600 1130 1 0 {name=l161 sig_type=std_logic lab=0}
+C {lab_pin.sym} -600 1070 3 0 {name=l166 sig_type=std_logic lab=ngg1}
+C {lab_pin.sym} -600 1130 1 0 {name=l167 sig_type=std_logic lab=0}
 C {vsource.sym} -480 1100 0 0 {name=VBR value="dc 0 pulse(0 0 1e-9 2e-11 2e-11 5e-11 2e-6)" savecurrent=false}
-C {lab_pin.sym} -480 1070 3 0 {name=l162 sig_type=std_logic lab=ngg2}
-C {lab_pin.sym} -480 1130 1 0 {name=l163 sig_type=std_logic lab=ngg1}
+C {lab_pin.sym} -480 1070 3 0 {name=l168 sig_type=std_logic lab=ngg2}
+C {lab_pin.sym} -480 1130 1 0 {name=l169 sig_type=std_logic lab=ngg1}
 C {vsource.sym} -360 1100 0 0 {name=VBF value="dc 0 pulse(0 0 1e-9 2e-11 2e-11 5e-11 2e-6)" savecurrent=false}
-C {lab_pin.sym} -360 1070 3 0 {name=l164 sig_type=std_logic lab=vgs}
-C {lab_pin.sym} -360 1130 1 0 {name=l165 sig_type=std_logic lab=ngg2}
+C {lab_pin.sym} -360 1070 3 0 {name=l170 sig_type=std_logic lab=ngg3}
+C {lab_pin.sym} -360 1130 1 0 {name=l171 sig_type=std_logic lab=ngg2}
+C {bsource.sym} -300 1200 0 0 {name=BGB VAR=V FUNC="(v(ngsin)+v(ngsq))*v(ngate)" m=1}
+C {lab_pin.sym} -300 1170 3 0 {name=l172 sig_type=std_logic lab=vgs}
+C {lab_pin.sym} -300 1230 1 0 {name=l173 sig_type=std_logic lab=ngg3}
 C {res.sym} -240 1100 0 0 {name=RGND value="2" m=1}
-C {lab_pin.sym} -240 1070 3 0 {name=l166 sig_type=std_logic lab=vgs}
-C {lab_pin.sym} -240 1130 1 0 {name=l167 sig_type=std_logic lab=nggr}
+C {lab_pin.sym} -240 1070 3 0 {name=l174 sig_type=std_logic lab=vgs}
+C {lab_pin.sym} -240 1130 1 0 {name=l175 sig_type=std_logic lab=nggr}
 C {ind.sym} -120 1100 0 0 {name=LGND value="50p" m=1}
-C {lab_pin.sym} -120 1070 3 0 {name=l168 sig_type=std_logic lab=nggr}
-C {lab_pin.sym} -120 1130 1 0 {name=l169 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} -120 1070 3 0 {name=l176 sig_type=std_logic lab=nggr}
+C {lab_pin.sym} -120 1130 1 0 {name=l177 sig_type=std_logic lab=vgp}
 C {code_shown.sym} -600 -200 0 0 {name=STATE only_toplevel=false value=".ic v(x1.Q)='q0' v(x1.QB)='vcell-q0' v(xo1.Q)='vcell-q0' v(xo1.QB)='q0' v(xo2.Q)='vcell-q0' v(xo2.QB)='q0' v(xo3.Q)='vcell-q0' v(xo3.QB)='q0' v(xo4.Q)='vcell-q0' v(xo4.QB)='q0' v(xo5.Q)='vcell-q0' v(xo5.QB)='q0' v(xo6.Q)='vcell-q0' v(xo6.QB)='q0' v(xo7.Q)='vcell-q0' v(xo7.QB)='q0' v(xo8.Q)='vcell-q0' v(xo8.QB)='q0' v(xo9.Q)='vcell-q0' v(xo9.QB)='q0' v(xo10.Q)='vcell-q0' v(xo10.QB)='q0' v(xo11.Q)='vcell-q0' v(xo11.QB)='q0' v(xo12.Q)='vcell-q0' v(xo12.QB)='q0' v(xo13.Q)='vcell-q0' v(xo13.QB)='q0' v(xo14.Q)='vcell-q0' v(xo14.QB)='q0' v(xo15.Q)='vcell-q0' v(xo15.QB)='q0'"}

@@ -1,9 +1,12 @@
-* ---- supply case {case}: VDD sine {asin} V at {freq} Hz, VDD step -{astep} V,
-* VGND bounce +{abounce} V at both word-line edges; all scaled by k (k=1: spec).
+* ---- supply case {case}: VDD sine {asin} V / square {asq} V at {freq} Hz, VDD
+* step -{astep} V; VGND: +{abounce} V pulses at both word-line edges, a +{bstep} V
+* step over the whole read, a {bsin} V sine / {bsq} V square at {freq} Hz in
+* {bphname} to the VDD wave; scaled by k (k=1: spec), the VGND parts {kbname}.
+* Square waves: low half-period centred at the word-line rise for phase 0.
 * Stage 0: k=1 at {nph} phases of the sine (phase 0: VDD minimum at the word-line
 * rise), the worst phase (least separation) is kept.  Stage 1: k=kcap (primary
 * amplitude {acap} V).  Stage 2: bisection of k until the primary amplitude is
-* known to {atol} V.  The sine fades in over 0..100 ps and out 100 ps after the
+* known to {atol} V (spec-only cases, kcap <= 1: stage 0 alone).  The sine fades in over 0..100 ps and out 100 ps after the
 * word line falls, the step ends then too: the end state is judged on restored
 * rails.  Upset = the signed node separation fell below {seplost} V after the
 * word-line rise (crossed, or too close for the value to be recovered reliably),
@@ -32,8 +35,30 @@ while $stage lt 3
   let t_b = $kk * {abounce}
   let t_d1 = $twr - 4.5e-11
   let t_d2 = $twf - 4.5e-11
-  alter @vbr[pulse] = [ 0 $&t_b $&t_d1 2e-11 2e-11 5e-11 2e-6 ]
-  alter @vbf[pulse] = [ 0 $&t_b $&t_d2 2e-11 2e-11 5e-11 2e-6 ]
+  let t_w1 = 5e-11
+  if {bstep} > 0
+    let t_b = {kb} * {bstep}
+    let t_d1 = $twr - 6e-11
+    let t_w1 = $twf - $twr + 1.1e-10
+  end
+  alter @vbr[pulse] = [ 0 $&t_b $&t_d1 2e-11 2e-11 $&t_w1 2e-6 ]
+  let t_b2 = $kk * {abounce}
+  alter @vbf[pulse] = [ 0 $&t_b2 $&t_d2 2e-11 2e-11 5e-11 2e-6 ]
+  let t_gs = {kb} * {bsin}
+  let t_gp = t_p + {bph}
+  alter @vgsin[sin] = [ 0 $&t_gs {freq} 0 0 $&t_gp ]
+  let t_T = 1 / {freq}
+  let t_fl = $twr - $ph / 360 * t_T - t_T / 4
+  let t_fl = t_fl - floor(t_fl / t_T) * t_T
+  let t_lo = t_fl gt t_T / 2
+  let t_td = t_fl - t_lo * t_T / 2
+  let t_pw = t_T / 2 - {sqedge}
+  let t_v1 = $kk * {asq} * (1 - 2 * t_lo)
+  let t_v2 = -t_v1
+  alter @vrsq[pulse] = [ $&t_v1 $&t_v2 $&t_td {sqedge} {sqedge} $&t_pw $&t_T ]
+  let t_g1 = {bsgn} * {kb} * {bsq} * (1 - 2 * t_lo)
+  let t_g2 = -t_g1
+  alter @vgsq[pulse] = [ $&t_g1 $&t_g2 $&t_td {sqedge} {sqedge} $&t_pw $&t_T ]
   tran {tstep} {tstop} 0 {tmax}
   let ssep = $sgn * (v(x1.q) - v(x1.qb))
   let rail = v(vcp) - v(vgp)
@@ -65,6 +90,14 @@ while $stage lt 3
         set klo = 0
         set khi = 1
         set kk = 0.5
+      end
+      if {kcap} le 1
+        set stage = 3
+        set klo = 1
+        set khi = 1
+        if $up_spec
+          set klo = 0
+        end
       end
     end
   else

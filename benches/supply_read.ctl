@@ -8,6 +8,9 @@ alter @vgate[pulse] = [ 0 1 0 1e-10 5e-11 6e-10 2e-9 ]
 alter @vrstep[pulse] = [ 0 0 1e-9 2e-11 2e-11 1e-6 2e-6 ]
 alter @vbr[pulse] = [ 0 0 1e-9 2e-11 2e-11 5e-11 2e-6 ]
 alter @vbf[pulse] = [ 0 0 1e-9 2e-11 2e-11 5e-11 2e-6 ]
+alter @vrsq[pulse] = [ 0 0 0 2e-11 2e-11 1e-6 2e-6 ]
+alter @vgsin[sin] = [ 0 0 1e6 0 0 0 ]
+alter @vgsq[pulse] = [ 0 0 0 2e-11 2e-11 1e-6 2e-6 ]
 tran {tstep} {tstop} 0 {tmax}
 meas tran twl_r when v(wl0)={vhalf} rise=1
 meas tran twl_f when v(wl0)={vhalf} fall=1

@@ -29,11 +29,11 @@ pytestmark = pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")
 Q1 = {"q1": {"q0": "vdd"}}
 
 
-def _small(name, cases):
+def _small(base, cases, name=None):
     """The bench with fewer cases and one stored state (CI time); same schematic and ctl."""
-    b = S.SUPPLY_BENCHES[name]
+    b = S.SUPPLY_BENCHES[base]
     cases = tuple(cases)
-    return dataclasses.replace(b, name=f"t_{name}", variants=Q1, cases=cases, parse=S.make_parse(cases),
+    return dataclasses.replace(b, name=f"t_{name or base}", variants=Q1, cases=cases, parse=S.make_parse(cases),
                                combine=S._combine(cases))
 
 
@@ -44,7 +44,7 @@ def tiny(tmp_path_factory):
     C = S.Case
     benches = [
         _small("ripple_read", [C("sin1m", asin=0.1, freq=1e6, nph=2), C("sin1g", asin=0.1, freq=1e9, nph=4)]),
-        _small("droop_read", [C("droop", astep=0.1)]),
+        _small("ripple_read", [C("droop", astep=0.1)], name="droop_read"),
         _small("bounce_read", [C("bounce", abounce=0.05)]),
         _small("ripple_bounce_read", [C("droop_b", astep=0.1, abounce=0.05)]),
     ]

@@ -6,12 +6,15 @@ import pytest
 
 from bitcellmargins import supply as S
 
+# the bisected benches of the three stimulus families (case names unique among them)
+FAMILIES = [S.SUPPLY_BENCHES[n] for n in ("ripple_read", "bounce_read", "ripple_bounce_read")]
+
 
 def _table(n=30, seed=3, cap_case="sin5g"):
     rng = np.random.default_rng(seed)
     rows, truth = [], {}
     for s in range(0, n + 1):
-        for b in S.SUPPLY_BENCHES.values():
+        for b in FAMILIES:
             r = dict(bench=b.name, corner="fs", temp=125.0, vdd=1.08, sample=s, status="ok")
             for c in b.cases:
                 r[f"extra_{c.name}"] = rng.normal(0.4, 0.1)
@@ -27,10 +30,10 @@ def _table(n=30, seed=3, cap_case="sin5g"):
 def test_statistics_match_brute_force():
     df, truth = _table()
     st = S.supply_statistics(df).set_index("metric")
-    cases = [c.name for b in S.SUPPLY_BENCHES.values() for c in b.cases]
+    cases = [c.name for b in FAMILIES for c in b.cases]
     mc = range(1, 31)
     # drm margin: min over the benches of each sample, minus the lost-value separation
-    drm = np.array([min(truth[(s, b, "drm")] for b in S.SUPPLY_BENCHES) - S.SEP_LOST for s in mc])
+    drm = np.array([min(truth[(s, b, "drm")] for b in (f.name for f in FAMILIES)) - S.SEP_LOST for s in mc])
     assert st.loc["drm_margin", "mu"] == pytest.approx(drm.mean(), abs=1e-12)
     assert st.loc["drm_margin", "sigma"] == pytest.approx(drm.std(ddof=1), abs=1e-12)
     ext = np.array([min(truth[(s, c)] for c in cases) for s in mc])
@@ -47,7 +50,7 @@ def test_statistics_match_brute_force():
 
 def test_failed_samples_counted_not_averaged():
     df, _ = _table(n=10)
-    df.loc[(df["sample"] == 4) & (df.bench == "droop_read"), "status"] = "error: no convergence"
+    df.loc[(df["sample"] == 4) & (df.bench == "ripple_read"), "status"] = "error: no convergence"
     st = S.supply_statistics(df).set_index("metric")
     # a minimum over the benches that ran would be optimistic: the sample is left
     # out of every metric and counted as failed

@@ -15,18 +15,19 @@ VGND{c} label of cells/array16x16/layout.py) x=1.04, VDD x=2.10, BLB x=3.02.
 Nothing but Metal2 is drawn above y=-0.46, where the NWell band (if any) meets
 the cell NWell.
 
-vgndassist (6.45 um high), bands from the top:
-  NWell band: NWell tie (VNW) row, VDD Metal1 rail, PMOS row
-    MPR (W=0.15 L=0.5, gate WAB, VDD -> VGND) | MPI (W=0.3, gate WA, VDD -> WAB)
-  WAB / WA row: inverter output on Metal1 to the WAB poly contact, WA pin pad
+vgndassist (6.45 um high; redrawn for the issue-10 redesign), bands from the top:
+  NWell band: NWell tie (VNW) row, VDD Metal1 rail, MPI (W=0.6, gate WA,
+    VDD -> WAB) on the right
+  WAB / WA row: inverter output on Metal1 to the WAB poly contact, the WA poly
+    branch to the raiser gate, WA pin pad
   P-substrate band:
-    MNF (W=2.0, vertical WAB gate below MPR, VSS | VGND contact columns)
-    MNI (W=0.15, WA gate below MPI), MNC (W=0.15 L=0.8, gate VDD from the VDD
-    Metal2 track) below it
+    MNF (W=2.0, vertical WAB gate, VSS | VGND contact columns); the raiser MNR
+    (W=0.4, gate WA, drain VDD) and the clamp MNC (W=0.35, gate VDD, source
+    VSS) share the MNF VGND column, their Activ continuing to its right at the
+    top and at the bottom; MNI (W=0.6, WA gate below MPI)
   VSS Metal1 rail, substrate tie (VSUB).
-  VGND: the Metal2 track x=1.04 runs down through the block and picks up the
-  MPR drain and the MNF drain column (Via1); MNC's drain joins the MNF column
-  on Metal1.
+  VGND: the Metal2 track x=1.04 runs down into the block and picks up the
+  shared VGND diffusion column (Via1).
 pchn (2.80 um high): NMOS version of the colperiph precharge band:
   MNPL / MNPR vertical strips under BL / BLB (W=0.6, drains on the Metal2
   tracks), MNEQ horizontal between them (W=0.3), one PCH poly line across
@@ -38,7 +39,7 @@ Run with $PYTHON_EXE (klayout.db), PYTHONPATH=<repo>/src.
 second mirrored) of two rows with the block at the column end (DRC check of
 the abutment; drc-assist runs it).
 Broken variants for tests: --break {open_vgnd, no_label}
-  open_vgnd: VGND Metal2 track cut between the raiser (MPR) and the footer
+  open_vgnd: VGND Metal2 track cut between the column edge and the devices
   no_label : no WA (vgndassist) / PCH (pchn) pin label
 """
 from __future__ import annotations
@@ -100,80 +101,84 @@ def draw_vgndassist(b: lp.Builder, brk: str | None = None) -> dict:
     ec = R["Gat_c"]
     wc = lp.act_contact_width()
     y_tap, y_vdd, yP = -0.95, -1.45, -1.95
-    nw_bot = -2.45
-    y_wab = -2.65
-    yNI, yNC, yNCg = -3.10, -3.95, -4.55
-    yF0, yF1 = -5.20, -3.20           # MNF Activ
+    nw_bot = -2.60
+    y_wab = -2.85
+    yNI = -3.45
+    yF0, yF1 = -5.20, -3.20           # MNF Activ (W = 2.0 in y)
     y_vss, y_sub = -5.65, -6.15
+    xg1 = 0.78                        # WAB gate line (MNF)
+    xg2 = 2.80                        # WA gate line (MPI, MNI)
+    xgr = 1.325                       # MNR / MNC gates, right of the MNF VGND column
+    xc_r = 1.58                       # MNR drain (VDD) / MNC source (VSS) contacts
+    x_act_r = xc_r + wc / 2           # right edge of the MNR / MNC Activ
     # ---------------- wells / implants ------------------------------------
     b.rect("nwell", -0.31, nw_bot, W + 0.31, NW_TOP)
-    e_g = R["pSD_i"]                                  # pSD around the PFET gates
-    b.rect("psd", -0.30, yP - wc / 2 - e_g, W + 0.30, yP + wc / 2 + e_g)
-    # NWell tie (VNW)
+    e_g = R["pSD_i"]
+    b.rect("psd", -0.30, yP - 0.30 - e_g, W + 0.30, yP + 0.30 + e_g)
     x_tap = 1.60
     b.ntap(x_tap - 0.3, y_tap - 0.15, x_tap + 0.3, y_tap + 0.15, x_tap, y_tap)
     b.rect("metal1", x_tap - 0.2, y_tap - 0.13, x_tap + 0.2, y_tap + 0.13)
-    # ---------------- PMOS row ------------------------------------------------
-    xg1, Lr = 0.78, 0.50                               # WAB gate line
-    xs_r, xd_r = 0.30, 1.26                            # MPR: VDD | VGND
-    narrow_fet_h(b, xs_r, xd_r, yP, 0.15, Lr)
-    xg2 = 2.80                                         # WA gate line
-    xd_i, xs_i = 2.54, 3.06                            # MPI: WAB | VDD
-    fet_box(b, xd_i - 0.15, xs_i + 0.15, yP - 0.15, yP + 0.15, [(xd_i, yP), (xs_i, yP)])
-    # VDD rail + source stubs
-    b.rect("metal1", 0.0, y_vdd - 0.15, W, y_vdd + 0.15)
-    b.rect("metal1", xs_r - 0.13, yP - 0.13, xs_r + 0.13, y_vdd)
+    # ---------------- PMOS MPI (W 0.6, gate WA): WAB | VDD -------------------
+    xd_i, xs_i = 2.54, 3.06
+    fet_box(b, xd_i - 0.15, xs_i + 0.15, yP - 0.30, yP + 0.30, [(xd_i, yP), (xs_i, yP)])
+    b.rect("metal1", 0.0, y_vdd - 0.15, W, y_vdd + 0.15)                  # VDD rail
     b.rect("metal1", xs_i - 0.13, yP - 0.13, xs_i + 0.13, y_vdd)
     b.via1(X_VDD, y_vdd)
-    # MPR drain -> VGND track
-    b.rect("metal1", X_VGND - 0.15, yP - 0.13, xd_r + 0.13, yP + 0.13)
-    b.via1(X_VGND, yP)
-    # ---------------- NMOS -----------------------------------------------------
-    # MNF: VSS column x=0.52 | WAB gate 0.78 | VGND column x=1.04
+    # ---------------- NMOS ---------------------------------------------------
+    # MNF (W 2.0, gate WAB): VSS column x=0.52 | VGND column x=1.04; MNR (W 0.4,
+    # gate WA, VGND -> VDD) and MNC (W 0.35, gate VDD, VGND -> VSS) share the
+    # VGND column, their Activ continuing to the right at the top / bottom
     xF_s, xF_d = xg1 - 0.26, xg1 + 0.26
     assert abs(xF_d - X_VGND) < 1e-9
     b.rect("activ", xF_s - 0.15, yF0, xF_d + 0.15, yF1)
+    yR0, yR1 = yF1 - 0.40, yF1                       # MNR
+    yC0, yC1 = yF0, yF0 + 0.35                       # MNC
+    b.rect("activ", xF_d + 0.15, yR0, x_act_r, yR1)
+    b.rect("activ", xF_d + 0.15, yC0, x_act_r, yC1)
     ys = [yF1 - 0.15 - 0.34 * k for k in range(6)]
     for y in ys:
         b.contact(xF_s, y)
         b.contact(xF_d, y)
-    b.rect("metal1", xF_s - 0.13, y_vss, xF_s + 0.13, yF1)     # VSS column
-    b.rect("metal1", xF_d - 0.13, yF0 + 0.05, xF_d + 0.13, yF1)  # VGND column
+    b.rect("metal1", xF_s - 0.13, y_vss, xF_s + 0.13, yF1)          # VSS column
+    b.rect("metal1", xF_d - 0.13, yF0 + 0.05, xF_d + 0.13, yF1)     # VGND column
     b.via1(X_VGND, ys[0])
-    # MNI: WAB | WA gate | VSS
-    xd_n, xs_n = xg2 - HL - 0.23, xg2 + HL + 0.23
-    narrow_fet_h(b, xd_n, xs_n, yNI, 0.15, L)
-    # MNC: VGND | gate VDD (L=0.8) | VSS
-    xc_d, Lc = 1.85, 0.80
-    xc_s = xc_d + 2 * (wc / 2 + 0.07) + Lc
-    xgc, _, _ = narrow_fet_h(b, xc_d, xc_s, yNC, 0.15, Lc)
-    b.rect("metal1", xF_d, yNC - 0.13, xc_d + 0.13, yNC + 0.13)          # VGND
-    # VSS: MNI source -> MNC source -> rail
-    x_vs = xs_n
-    b.rect("metal1", x_vs - 0.13, y_vss, x_vs + 0.13, yNI + 0.13)
-    b.rect("metal1", min(x_vs, xc_s) - 0.13, yNC - 0.13, max(x_vs, xc_s) + 0.13, yNC + 0.13)
-    b.rect("metal1", 0.0, y_vss - 0.15, W, y_vss + 0.15)
+    # MNR drain: VDD (Metal1 to a Via1 on the VDD Metal2 track)
+    yRc = (yR0 + yR1) / 2
+    b.contact(xc_r, yRc)
+    b.rect("metal1", xc_r - 0.13, yRc - 0.15, X_VDD + 0.105, yRc + 0.15)
+    b.via1(X_VDD, yRc)
+    # MNC source: VSS (Metal1 down to the rail)
+    yCc = (yC0 + yC1) / 2
+    b.contact(xc_r, yCc)
+    b.rect("metal1", xc_r - 0.13, y_vss, xc_r + 0.13, yCc + 0.13)
+    # MNI (W 0.6, gate WA): WAB | VSS
+    xd_n, xs_n = xd_i, xs_i
+    fet_box(b, xd_n - 0.15, xs_n + 0.15, yNI - 0.30, yNI + 0.30, [(xd_n, yNI), (xs_n, yNI)])
+    b.rect("metal1", xs_n - 0.13, y_vss, xs_n + 0.13, yNI + 0.13)
+    b.rect("metal1", 0.0, y_vss - 0.15, W, y_vss + 0.15)                  # VSS rail
     # ---------------- GatPoly ---------------------------------------------------
-    # WAB line: MPR gate (0.5) down to the MNF gate (0.13)
-    yr_lo, yr_hi = yP - wc / 2, yP - wc / 2 + 0.15
-    b.rect("gatpoly", xg1 - Lr / 2, yr_lo - ec, xg1 + Lr / 2, yr_hi + ec)
-    b.rect("gatpoly", xg1 - HL, yF0 - ec, xg1 + HL, yr_lo - ec + 0.01)
+    # WAB line: MNF gate, poly contact above it
+    b.rect("gatpoly", xg1 - HL, yF0 - ec, xg1 + HL, y_wab)
     b.poly_contact(xg1, y_wab)
-    # WA line: MPI down to MNI, pin pad to the right
-    b.rect("gatpoly", xg2 - HL, yNI - wc / 2 - ec, xg2 + HL, yP + 0.15 + ec)
+    # WA line: MPI down to MNI; a branch at y_wab to the MNR gate; pin pad right
+    b.rect("gatpoly", xg2 - HL, yNI - 0.30 - ec, xg2 + HL, yP + 0.30 + ec)
+    b.rect("gatpoly", xgr - HL, y_wab - HL, xg2 + HL, y_wab + HL)
+    b.rect("gatpoly", xgr - HL, yR0 - ec, xgr + HL, y_wab + HL)
     x_wa = 3.20
     b.rect("gatpoly", xg2 - HL, y_wab - HL, x_wa, y_wab + HL)
     b.poly_contact(x_wa, y_wab)
     m1(b, x_wa, y_wab, 0.36, 0.26)
-    # MNC gate (VDD) with a contact below, on the VDD Metal2 track
-    b.rect("gatpoly", xgc - Lc / 2, yNCg, xgc + Lc / 2, yNC - wc / 2 + 0.15 + ec)
-    b.poly_contact(X_VDD, yNCg)
-    m1(b, X_VDD, yNCg, 0.30, 0.36)
-    b.via1(X_VDD, yNCg)
+    # MNC gate (VDD): up to a poly contact, Metal1 to a Via1 on the VDD track
+    y_cg = -4.40
+    x_cg = 1.76
+    b.rect("gatpoly", xgr - HL, yC0 - ec, xgr + HL, y_cg + HL)
+    b.rect("gatpoly", xgr - HL, y_cg - HL, x_cg, y_cg + HL)
+    b.poly_contact(x_cg, y_cg)
+    b.rect("metal1", x_cg - 0.13, y_cg - 0.18, X_VDD + 0.105, y_cg + 0.18)
+    b.via1(X_VDD, y_cg)
     # ---------------- WAB on Metal1 --------------------------------------------
-    x_wab = (xd_i + xd_n) / 2
-    b.rect("metal1", x_wab - 0.15, yNI - 0.13, x_wab + 0.15, yP + 0.13)
-    b.rect("metal1", xg1 - 0.15, y_wab - 0.13, x_wab + 0.15, y_wab + 0.13)
+    b.rect("metal1", xd_i - 0.15, yNI - 0.13, xd_i + 0.15, yP + 0.13)
+    b.rect("metal1", xg1 - 0.15, y_wab - 0.13, xd_i + 0.15, y_wab + 0.13)
     # ---------------- substrate tie --------------------------------------------
     b.ptap(0.35, y_sub - 0.205, 0.65, y_sub + 0.205, 0.5, y_sub)
     b.rect("psd", 0.25, y_sub - 0.30, 0.75, y_sub + 0.30)
@@ -181,14 +186,15 @@ def draw_vgndassist(b: lp.Builder, brk: str | None = None) -> dict:
     # ---------------- Metal2 -----------------------------------------------------
     vg_bot = ys[0] - hv
     if brk == "open_vgnd":
-        b.rect("metal2", X_VGND - m2w / 2, yP - hv, X_VGND + m2w / 2, 0.0)
-        b.rect("metal2", X_VGND - m2w / 2, vg_bot, X_VGND + m2w / 2, y_wab - 0.1)
+        # the VGND track cut between the column above and the raiser/footer/clamp
+        b.rect("metal2", X_VGND - m2w / 2, -0.9, X_VGND + m2w / 2, 0.0)
+        b.rect("metal2", X_VGND - m2w / 2, vg_bot, X_VGND + m2w / 2, -1.4)
     else:
         b.rect("metal2", X_VGND - m2w / 2, vg_bot, X_VGND + m2w / 2, 0.0)
-    b.rect("metal2", X_VDD - m2w / 2, yNCg - hv, X_VDD + m2w / 2, 0.0)
+    b.rect("metal2", X_VDD - m2w / 2, y_cg - hv, X_VDD + m2w / 2, 0.0)
     # ---------------- pins ----------------------------------------------------
     pins = {"WA": ("metal1", x_wa, y_wab), "VGND": ("metal2", X_VGND, -0.3),
-            "VDD": ("metal2", X_VDD, -0.3), "VSS": ("metal1", 1.6, y_vss),
+            "VDD": ("metal2", X_VDD, -0.3), "VSS": ("metal1", 1.0, y_vss),
             "VNW": ("metal1", x_tap, y_tap), "VSUB": ("metal1", 0.5, y_sub)}
     b.pins(pins, omit="WA" if brk == "no_label" else None)
     b.rect("prboundary", 0.0, -VGA_H, W, 0.0)

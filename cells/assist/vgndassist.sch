@@ -7,7 +7,7 @@ E {}
 T {Raised-VGND write assist of one column: footer off and raiser on while WA is high} 0 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MPI
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -23,7 +23,7 @@ N 120 100 150 100 {lab=VNW}
 C {lab_pin.sym} 150 100 2 0 {name=l4 sig_type=std_logic lab=VNW}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=MNI
 l=0.13u
-w=0.15u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -53,25 +53,25 @@ N 240 300 280 300 {lab=WAB}
 C {lab_pin.sym} 240 300 0 0 {name=l11 sig_type=std_logic lab=WAB}
 N 320 300 350 300 {lab=VSUB}
 C {lab_pin.sym} 350 300 2 0 {name=l12 sig_type=std_logic lab=VSUB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPR
-l=0.5u
-w=0.15u
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNR
+l=0.13u
+w=0.4u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
 N 520 50 520 70 {lab=VDD}
 C {lab_pin.sym} 520 50 3 0 {name=l13 sig_type=std_logic lab=VDD}
 N 520 130 520 150 {lab=VGND}
 C {lab_pin.sym} 520 150 1 0 {name=l14 sig_type=std_logic lab=VGND}
-N 440 100 480 100 {lab=WAB}
-C {lab_pin.sym} 440 100 0 0 {name=l15 sig_type=std_logic lab=WAB}
-N 520 100 550 100 {lab=VNW}
-C {lab_pin.sym} 550 100 2 0 {name=l16 sig_type=std_logic lab=VNW}
+N 440 100 480 100 {lab=WA}
+C {lab_pin.sym} 440 100 0 0 {name=l15 sig_type=std_logic lab=WA}
+N 520 100 550 100 {lab=VSUB}
+C {lab_pin.sym} 550 100 2 0 {name=l16 sig_type=std_logic lab=VSUB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MNC
-l=0.8u
-w=0.15u
+l=0.13u
+w=0.35u
 ng=1
 m=1
 model=sg13_lv_nmos

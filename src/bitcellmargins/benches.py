@@ -151,6 +151,17 @@ def parse_leakage(d, seed, cond, var):
     return {"leak_vdd": lv, "leak_bl": lb + lbb, "leak_total": lv + lb + lbb}, {}
 
 
+def write_window(t, wl, vdd):
+    """Word-line rise and fall at VDD/2 of a transient write.  The window ends
+    when the word line falls; a word line that never reaches VDD/2 delivers no
+    window (rise NaN): judged at the fall of its driver's input."""
+    rise = m.crossing(t, wl, vdd / 2, direction=1)
+    fall = m.crossing(t, wl, vdd / 2, direction=-1)
+    t_r = float(rise[0]) if len(rise) else np.nan
+    t_f = float(fall[fall > t_r][0]) if len(rise) and np.any(fall > t_r) else TRAN["tpre"] + 1e-10 + TRAN["tw"]
+    return t_r, t_f
+
+
 def parse_tran_write(d, seed, cond, var):
     vdd = cond["vdd"]
     x, (qb_of_q,) = read_wrdata(d / f"trip_{seed}")
@@ -160,12 +171,7 @@ def parse_tran_write(d, seed, cond, var):
     tstop = TRAN["tpre"] + TRAN["tw"] + 0.6e-9
     if t[-1] < tstop * (1 - 1e-6):
         raise SampleError(f"tran_write: transient stopped at {t[-1]:.3g} s of {tstop:.3g} s")
-    rise = m.crossing(t, wl, vdd / 2, direction=1)
-    fall = m.crossing(t, wl, vdd / 2, direction=-1)
-    # the window ends when the word line falls; a word line that never reaches
-    # VDD/2 delivers no window: judged at the fall of its driver's input
-    t_r = float(rise[0]) if len(rise) else np.nan
-    t_f = float(fall[fall > t_r][0]) if len(rise) and np.any(fall > t_r) else TRAN["tpre"] + 1e-10 + TRAN["tw"]
+    t_r, t_f = write_window(t, wl, vdd)
     vbl_end = float(np.interp(t_f, t, bl))
     flip = m.crossing(t, q - qb, 0.0, direction=-1)
     written = bool(q[-1] < qb[-1])
@@ -235,3 +241,5 @@ BENCHES = {b.name: b for b in [
 # the supply-rejection benches (issue 5) share the framework; the module adds
 # them to BENCHES itself (whichever of the two modules is imported first)
 from . import supply as _supply  # noqa: E402,F401
+from . import assistbench as _assistbench  # noqa: E402,F401  (issue 10: benches of the drawn assist blocks)
+from . import worstcase as _worstcase  # noqa: E402,F401  (issue 10: handbook per-device worst case)

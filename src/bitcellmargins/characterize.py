@@ -29,6 +29,8 @@ def characterize(schematic=None, plan="plans/quick.yaml", out="build/sram6t", ce
         cell = cell_from_schematic(schematic or "cells/sram6t/sram6t.sch", work)
     benches = sorted({b for c in p.conditions for b in c.benches})
     bodies = {b: bench_netlist(BENCHES[b].sch, cell, work / b) for b in benches}
+    # a bench may swap a block for another view of it (the extracted assist blocks)
+    bodies = {b: getattr(BENCHES[b], "post_netlist", lambda t: t)(t) for b, t in bodies.items()}
     rundir = out / "runs" / f"{label}-{cell.digest}"
     jobs = make_jobs(p)
     rows = run_jobs(jobs, bodies, p, rundir, workers=workers, progress=progress, scheduler=scheduler)

@@ -176,10 +176,7 @@ class SnmSimulator:
                          "print " + " ".join(f"@{v.path}[{v.param}]" for v in self.vars)]
                 loop += ctl.splitlines()
         else:
-            for k, row in enumerate(values):
-                loop.append(f"let s = {k}")
-                loop += [f"alter @{v.path}[{v.param}] = {x:.15e}" for v, x in zip(self.vars, row)]
-                loop += ctl.splitlines()
+            loop += explicit_samples(self.vars, values, ctl)
         loop += ["quit", ".endc"]
         return "\n".join([f"* highsigma read_butterfly {self.corner} {self.temp:g}C vdd={self.vdd:g}",
                           f".lib cornerMOSlv.lib {lib}", f".temp {self.temp:g}",
@@ -193,16 +190,7 @@ class SnmSimulator:
         z = np.atleast_2d(np.asarray(z, float))
         vals = physical(self.vars, z)
         t0 = time.time()
-        chunk = max(1, min(self.chunk, -(-len(z) // max(1, self.workers))))
-        tasks = [(self, vals[a:b], a) for a, b in self._tasks(len(z), chunk)]
-        out = np.full((len(z), len(self.fields)), np.nan)
-        if self.workers > 1 and len(tasks) > 1:
-            with ProcessPoolExecutor(max_workers=self.workers) as ex:
-                res = list(ex.map(_run_chunk, tasks))
-        else:
-            res = [_run_chunk(t) for t in tasks]
-        for a, r in res:
-            out[a:a + len(r)] = r
+        out = run_chunks(self, vals, _run_chunk, (len(z), len(self.fields)))
         self.nsim += len(z)
         self.nerr += int(np.isnan(out).any(axis=1).sum())
         self.seconds += time.time() - t0
@@ -222,6 +210,35 @@ class SnmSimulator:
         nom = np.array([v.nominal for v in self.vars])
         sig = np.array([v.sigma for v in self.vars])
         return g, (zz - nom) / sig
+
+
+def explicit_samples(vars_, values, ctl):
+    """Control lines of one sample per row of physical ``values``: the mismatch
+    variables set by ``alter``, then the bench's control snippet ``ctl``."""
+    loop = []
+    for k, row in enumerate(values):
+        loop.append(f"let s = {k}")
+        loop += [f"alter @{v.path}[{v.param}] = {x:.15e}" for v, x in zip(vars_, row)]
+        loop += ctl.splitlines()
+    return loop
+
+
+def run_chunks(sim, vals, runner, shape):
+    """Rows of ``vals`` in chunks of ``sim.chunk`` (split over ``sim.workers``
+    processes) through ``runner((sim, rows, first_index)) -> (first_index,
+    results)``; returns an array of ``shape`` (NaN where a row gave nothing)."""
+    n = len(vals)
+    chunk = max(1, min(sim.chunk, -(-n // max(1, sim.workers))))
+    tasks = [(sim, vals[a:a + chunk], a) for a in range(0, n, chunk)]
+    out = np.full(shape, np.nan)
+    if sim.workers > 1 and len(tasks) > 1:
+        with ProcessPoolExecutor(max_workers=sim.workers) as ex:
+            res = list(ex.map(runner, tasks))
+    else:
+        res = [runner(t) for t in tasks]
+    for a, r in res:
+        out[a:a + len(r)] = r
+    return out
 
 
 def _run_chunk(task):

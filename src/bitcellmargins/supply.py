@@ -46,49 +46,104 @@ ATOL = 0.010        # V, bisection resolution of the primary amplitude
 # crossed; 50 mV = 2.5 sigma of the pull-down Vt mismatch (19.7 mV, test_sim_cell),
 # below it mismatch or noise, not the stored charge, decides how the cell resolves
 SEP_LOST = 0.050
-FREQS = {"1m": 1e6, "10m": 1e7, "100m": 1e8, "1g": 1e9, "2g": 2e9, "5g": 5e9}
-# phases tried at spec amplitude: the sine periods of 1 and 10 MHz are >= 100x the
-# 1 ns transient (the ripple is a DC offset there): the two signs suffice; from
-# 100 MHz up four phases
-NPH = {"1m": 2, "10m": 2, "100m": 4, "1g": 4, "2g": 4, "5g": 4}
-
-
+FREQS = {"1m": 1e6, "100m": 1e8, "1g": 1e9, "2g": 2e9, "5g": 5e9}
+# phases tried at spec amplitude: a 1 MHz period is >= 100x the 1.2 ns transient
+# (the wave is a DC offset there): the two signs suffice; from 100 MHz up four
+# phases (the read window is 0.4 ns, the word-line pulse rate 1 GHz)
+NPH = {"1m": 2, "100m": 4, "1g": 4, "2g": 4, "5g": 4}
+A_BOUNCE_LONG = A_BOUNCE   # V, VGND step over the whole read / sine / square bounce
 @dataclass(frozen=True)
 class Case:
     name: str
-    asin: float = 0.0
-    freq: float = 1e6
-    astep: float = 0.0
-    abounce: float = 0.0
+    asin: float = 0.0     # VDD sine amplitude
+    freq: float = 1e6     # of the sine / square waves (VDD and VGND)
+    astep: float = 0.0    # VDD step down over the read
+    abounce: float = 0.0  # VGND pulses (50 ps) at both word-line edges
     nph: int = 1
     acap: float = ACAP   # cap of the bisection; = the primary amplitude: spec run only
+    asq: float = 0.0      # VDD square amplitude (+-)
+    bstep: float = 0.0    # VGND step up over the whole read (from 60 ps before the word-line rise)
+    bsin: float = 0.0     # VGND sine amplitude, anti-phase to the VDD wave
+    bsq: float = 0.0      # VGND square amplitude, anti-phase to the VDD wave
+    inphase: bool = False  # VGND wave in phase with the VDD wave (both low together) instead
+    scale_bounce: bool = True  # False: the VGND parts stay at their amplitude while k scales VDD
 
     @property
     def aprim(self):
-        return self.asin or self.astep or self.abounce
+        vdd_part = self.asin or self.asq or self.astep
+        if not self.scale_bounce:
+            return vdd_part
+        return vdd_part or self.bsin or self.bsq or self.bstep or self.abounce
+
+    @property
+    def sqedge(self):
+        """Edge time of the square waves: 20 ps, or a tenth of the period."""
+        return min(20e-12, 0.1 / self.freq)
 
 
 def ripple_cases(bounce=0.0, which=FREQS):
+    """VDD sine ripple at spec amplitude (with ``bounce``: the VGND sine of that
+    amplitude in anti-phase, both at once)."""
     tag = "_b" if bounce else ""
-    return [Case(f"sin{k}{tag}", asin=A_RIPPLE, freq=FREQS[k], abounce=bounce, nph=NPH[k]) for k in which]
+    return [Case(f"sin{k}{tag}", asin=A_RIPPLE, freq=FREQS[k], bsin=bounce, nph=NPH[k]) for k in which]
+
+
+def square_cases(bounce=0.0, which=("100m", "1g", "2g", "5g")):
+    tag = "_b" if bounce else ""
+    return [Case(f"sq{k}{tag}", asq=A_RIPPLE, freq=FREQS[k], bsq=bounce, nph=NPH[k]) for k in which]
+
+
+def bounce_cases():
+    """VGND bounce alone: the edge pulses, one step over the whole read, sine and square."""
+    return ([Case("bounce", abounce=A_BOUNCE), Case("bounce_long", bstep=A_BOUNCE_LONG)]
+            + [Case(f"bsin{k}", bsin=A_BOUNCE_LONG, freq=FREQS[k], nph=NPH[k]) for k in ("1m", "100m", "1g", "5g")]
+            + [Case(f"bsq{k}", bsq=A_BOUNCE_LONG, freq=FREQS[k], nph=NPH[k]) for k in ("1g", "5g")])
+
+
+# the DC-like combined case (the VCELL idea of the Berkeley seed): the cell VDD
+# offset down (a 1 MHz wave: constant over the read) with the VGND offset up by
+# the spec bounce (anti-phase: worse than in phase, tests/test_supply.py); the
+# bisection scales the VDD offset only: its tolerated extra is the dynamic read margin
+DC_CASE = Case("sin1m_b", asin=A_RIPPLE, freq=FREQS["1m"], bsin=A_BOUNCE_LONG, nph=2, scale_bounce=False)
+
+
+def both_cases():
+    """Ripple and bounce at once: the DC offsets together (DC_CASE), the droop with the
+    bounce step, and the waves in anti-phase (the cell rail squeezed from both sides)."""
+    return ([DC_CASE, Case("droop_b", astep=A_RIPPLE, bstep=A_BOUNCE_LONG)]
+            + ripple_cases(A_BOUNCE_LONG, ("1g", "5g")) + square_cases(A_BOUNCE_LONG, ("1g", "5g")))
+
+
+def spec_only(cases):
+    """The cases at spec amplitude only (upset verdict and margin, no bisection)."""
+    import dataclasses
+    return [dataclasses.replace(c, acap=c.aprim) for c in cases]
 
 
 @dataclass(frozen=True)
 class SupplyBench(Bench):
     cases: tuple = ()
+    sch_name: str = "ripple_read"
+    pre: tuple = ()       # control lines before the reads (the planted fault of the calibration bench)
 
     @property
     def sch(self):
-        return BENCH_DIR / "ripple_read.sch"
+        return BENCH_DIR / f"{self.sch_name}.sch"
 
     def control(self, out, vdd, plan, var_params):
         t = SUP_TIMING
         base = dict(out=out, vdd=f"{vdd:.6g}", vhalf=f"{vdd / 2:.6g}", tstep=f"{t['tstep']:.6g}", tstop=f"{t['tstop']:.6g}", tmax=f"{t['tmax']:.6g}")
-        text = (BENCH_DIR / "supply_read.ctl").read_text().format(**base)
+        text = "".join(ln + "\n" for ln in self.pre) + (BENCH_DIR / "supply_read.ctl").read_text().format(**base)
         tmpl = (BENCH_DIR / "supply_case.ctl").read_text()
         for c in self.cases:
             text += tmpl.format(case=c.name, asin=f"{c.asin:.6g}", freq=f"{c.freq:.6g}",
                                 astep=f"{c.astep:.6g}", abounce=f"{c.abounce:.6g}", nph=c.nph,
+                                asq=f"{c.asq:.6g}", bstep=f"{c.bstep:.6g}", bsin=f"{c.bsin:.6g}",
+                                bsq=f"{c.bsq:.6g}", sqedge=f"{c.sqedge:.6g}",
+                                kb="$kk" if c.scale_bounce else "1", bph=0 if c.inphase else 180,
+                                bsgn=1 if c.inphase else -1,
+                                bphname="in phase" if c.inphase else "in anti-phase (VGND high where VDD is low)",
+                                kbname="with it" if c.scale_bounce else "fixed",
                                 aprim=f"{c.aprim:.6g}", kcap=f"{c.acap / c.aprim:.6g}",
                                 acap=f"{c.acap:.6g}", atol=f"{ATOL:.6g}", seplost=f"{SEP_LOST:.6g}", **base)
         return text
@@ -133,24 +188,48 @@ def _combine(cases):
     return comb
 
 
-def _bench(name, cases, desc, variants=STATES):
+def _bench(name, cases, desc, variants=STATES, sch_name="ripple_read", pre=()):
     cases = tuple(cases)
     return SupplyBench(name, "supply_read", make_parse(cases), dict(variants), _combine(cases),
                        description=desc, params={k: SUP_TIMING[k] for k in ("tpre", "tw", "tr")},
-                       cases=cases)
+                       cases=cases, sch_name=sch_name, pre=tuple(pre))
 
 
-SUPPLY_BENCHES = {b.name: b for b in [
-    _bench("ripple_read", ripple_cases(),
-           "Read under 100 mV VDD sine ripple, 1 MHz..5 GHz, worst phase; margin and tolerated amplitude"),
-    _bench("droop_read", [Case("droop", astep=A_RIPPLE)],
-           "Read under a 100 mV VDD step down at the word-line rise"),
-    _bench("bounce_read", [Case("bounce", abounce=A_BOUNCE)],
-           "Read under 50 mV VGND pulses at both word-line edges"),
-    _bench("ripple_bounce_read",
-           [Case("droop_b", astep=A_RIPPLE, abounce=A_BOUNCE)] + ripple_cases(A_BOUNCE, ("1m", "1g")),
-           "Read under VDD droop or ripple together with the VGND bounce (amplitudes scaled together)"),
-]}
+_FAMILIES = [
+    ("ripple_read", ripple_cases() + square_cases() + [Case("droop", astep=A_RIPPLE)],
+     "Read under 100 mV VDD ripple (sine 1 MHz..5 GHz, square 100 MHz..5 GHz, worst phase) and a 100 mV droop"),
+    ("bounce_read", bounce_cases(),
+     "Read under 50 mV VGND bounce: edge pulses, a step over the whole read, sine and square (worst phase)"),
+    ("ripple_bounce_read", both_cases(),
+     "Read under VDD ripple and VGND bounce at once (DC offsets, droop + step, waves in anti-phase)"),
+]
+SUPPLY_BENCHES = {}
+for _n, _c, _d in _FAMILIES:
+    # full: tolerated amplitude by bisection; _spec: the upset verdict at spec amplitude only
+    SUPPLY_BENCHES[_n] = _bench(_n, _c, _d)
+    SUPPLY_BENCHES[_n + "_spec"] = _bench(_n + "_spec", spec_only(_c), _d + "; spec amplitude only")
+# the dynamic read margin of the DC-like combined case (VCELL idea), with the PMOS
+# precharge to VDD and with the drawn NMOS precharge to VDD - VT (cells/assist/pchn)
+SUPPLY_BENCHES["dc_read"] = _bench("dc_read", [DC_CASE], "Read with the cell rails offset by -100 mV / +50 mV "
+                                   "(DC): tolerated amplitude")
+SUPPLY_BENCHES["dc_read_pchn"] = _bench("dc_read_pchn", [DC_CASE], "As dc_read, bit lines precharged by the drawn "
+                                        "NMOS precharge (VDD - VT)", sch_name="ripple_read_pchn")
+SUPPLY_BENCHES["dc_read_q1"] = _bench("dc_read_q1", [DC_CASE], "As dc_read, stored Q = 1 only (gate MC)",
+                                      variants={"q1": STATES["q1"]})
+# calibration: the bench must be able to fail.  Stored Q = 1, the pull-down that holds
+# QB low (XMPDR) has its threshold raised by CAL_DVT (a planted weak device, set like
+# a mismatch variable): it reads without noise and upsets under the spec stimulus
+# (tests/test_supply.py brackets the planted shift)
+CAL_DVT = 0.45
+SUPPLY_BENCHES["dc_read_cal"] = _bench(
+    "dc_read_cal", spec_only([DC_CASE]), f"Calibration: dc_read at spec amplitude, pull-down XMPDR threshold "
+    f"+{CAL_DVT:g} V", variants={"q1": STATES["q1"]},
+    pre=(f"alter @n.x1.xmpdr.nsg13_lv_nmos[delvto] = {CAL_DVT:g}",))
+# the CI gate's short form: one case per kind of stimulus at spec amplitude
+GATE_CASES = ("sin1g", "sq1g", "bounce_long", "bsq1g", "sin1m_b", "droop_b", "sq1g_b", "sin5g_b")
+_all = {c.name: c for _n, _c, _d in _FAMILIES for c in _c}
+SUPPLY_BENCHES["supply_gate_spec"] = _bench("supply_gate_spec", spec_only([_all[n] for n in GATE_CASES]),
+                                            "Gate: one case per stimulus kind at spec amplitude")
 
 BENCHES.update(SUPPLY_BENCHES)
 
@@ -186,15 +265,16 @@ def supply_statistics(df):
     per = ok.groupby(by).agg(cols)
     metrics = ["drm_margin", "extra_min"]
     caps = {}
-    for b in SUPPLY_BENCHES.values():
-        for c in b.cases:
-            e, cap = f"extra_{c.name}", f"capped_{c.name}"
-            if e not in ok:
-                continue
-            x = ok[ok.bench == b.name].groupby(by)[[e, cap]].min()
-            per = per.join(x, how="left")
-            metrics.append(e)
-            caps[e] = cap
+    names = list(dict.fromkeys(c.name for b in SUPPLY_BENCHES.values() for c in b.cases))
+    for n in names:
+        e, cap = f"extra_{n}", f"capped_{n}"
+        if e not in ok or ok[e].dropna().empty:
+            continue
+        # a case run by several benches (spec-only and bisected): the smallest per sample
+        x = ok.dropna(subset=[e]).groupby(by)[[e, cap]].min()
+        per = per.join(x, how="left")
+        metrics.append(e)
+        caps[e] = cap
     per["drm_margin"] = per["drm_min"] - SEP_LOST
     # a sample counts only when every bench ran: a minimum over fewer benches
     # would be optimistic; a failed sample is counted in failed_samples
@@ -212,20 +292,8 @@ def supply_statistics(df):
     return st
 
 
-def write_supply_report(results, out_md, dc_statistics=None):
-    """cells/sram6t/supply.md: upset verdict, dynamic read margin and tolerated
-    amplitude per case over the plan, and the margin vs ripple frequency plot."""
-    from pathlib import Path
-
+def _case_table(ok):
     import pandas as pd
-
-    from .datasheet import _md_table
-    from .plots import pyplot, save
-    out_md = Path(out_md)
-    out_md.parent.mkdir(parents=True, exist_ok=True)
-    df = pd.concat([pd.read_csv(r, low_memory=False) for r in results], ignore_index=True)
-    sup = df[df.bench.isin(list(SUPPLY_BENCHES))]
-    ok = sup[sup.status == "ok"]
     rows = []
     for b in SUPPLY_BENCHES.values():
         d = ok[ok.bench == b.name]
@@ -235,115 +303,184 @@ def write_supply_report(results, out_md, dc_statistics=None):
                 continue
             dd = d.dropna(subset=[m])
             w = dd.loc[dd[m].idxmin()]
-            t = dd.loc[dd[f"tol_{c.name}"].idxmin()]
-            rows.append({"case": c.name, "bench": b.name, "rows": len(dd),
-                         "upsets at spec": int(dd[f"upset_{c.name}"].sum()),
-                         "worst DRM": f"{w[m] * 1e3:.0f} mV",
-                         "at": f"{w.corner} {w.temp:g} C {w.vdd:g} V #{int(w['sample'])}",
-                         "min tolerated amplitude": f"{t[f'tol_{c.name}'] * 1e3:.0f} mV"
-                         + (" (cap)" if t[f"capped_{c.name}"] >= 1 else ""),
-                         "at ": f"{t.corner} {t.temp:g} C {t.vdd:g} V #{int(t['sample'])}"})
-    tab = pd.DataFrame(rows)
+            spec = b.name.endswith("_spec") or b.name == "dc_read_cal"
+            r = {"case": c.name, "bench": b.name, "rows": len(dd), "upsets at spec": int(dd[f"upset_{c.name}"].sum()),
+                 "worst DRM": f"{w[m] * 1e3:.0f} mV", "at": f"{w.corner} {w.temp:g} C {w.vdd:g} V #{int(w['sample'])}",
+                 "worst phase": f"{w[f'phase_{c.name}']:g}", "min tolerated amplitude": "spec only", "at ": ""}
+            if not spec:
+                t = dd.loc[dd[f"tol_{c.name}"].idxmin()]
+                r["min tolerated amplitude"] = (f"{t[f'tol_{c.name}'] * 1e3:.0f} mV"
+                                                + (" (cap)" if t[f"capped_{c.name}"] >= 1 else ""))
+                r["at "] = f"{t.corner} {t.temp:g} C {t.vdd:g} V #{int(t['sample'])}"
+            rows.append(r)
+    return pd.DataFrame(rows)
+
+
+def _stim_text(c):
+    parts = []
+    if c.asin:
+        parts.append(f"VDD sine {c.asin * 1e3:g} mV")
+    if c.asq:
+        parts.append(f"VDD square {c.asq * 1e3:g} mV")
+    if c.astep:
+        parts.append(f"VDD step -{c.astep * 1e3:g} mV")
+    if c.abounce:
+        parts.append(f"VGND +{c.abounce * 1e3:g} mV pulses (50 ps) at the WL edges")
+    if c.bstep:
+        parts.append(f"VGND +{c.bstep * 1e3:g} mV over the whole read")
+    if c.bsin or c.bsq:
+        parts.append(f"VGND {'sine' if c.bsin else 'square'} {(c.bsin or c.bsq) * 1e3:g} mV"
+                     + ((" in phase" if c.inphase else " in anti-phase") if (c.asin or c.asq) else ""))
+    f = f" at {c.freq:.3g} Hz" if (c.asin or c.asq or c.bsin or c.bsq) else ""
+    return ", ".join(parts) + f + ("" if c.scale_bounce else " (bisection scales the VDD part only)")
+
+
+def write_supply_report(results, out_md, dc_statistics=None, highsigma=None):
+    """cells/sram6t/supply.md: upset verdict, dynamic read margin and tolerated
+    amplitude per case over the plan, the margin vs ripple frequency plot, the
+    Monte Carlo statistics of the dynamic read margin (PMOS and NMOS precharge),
+    the calibration, the high-sigma statement and the handbook worst-case read."""
+    from pathlib import Path
+
+    import pandas as pd
+
+    from .datasheet import _md_table
+    from .plots import pyplot, save
+    from .statistics import required_sigma
+    out_md = Path(out_md)
+    out_md.parent.mkdir(parents=True, exist_ok=True)
+    df = pd.concat([pd.read_csv(r, low_memory=False) for r in results], ignore_index=True)
+    sup = df[df.bench.isin(list(SUPPLY_BENCHES))]
+    ok = sup[sup.status == "ok"]
+    tab = _case_table(ok[ok.bench != "dc_read_cal"])
     n_up = int(tab["upsets at spec"].sum()) if not tab.empty else 0
     failed = int((sup.status != "ok").sum())
+    need = required_sigma(2 ** 20, 1e-3)
     plt = pyplot()
     fig, axs = plt.subplots(1, 2, figsize=(10, 3.6))
-    fr = [k for k in FREQS if f"drm_sin{k}" in ok]
-    f = [FREQS[k] for k in fr]
-    rr = ok[ok.bench == "ripple_read"]
-    for lab, g in [("nominal, all corners/T/VDD (min)", rr[rr["sample"] == 0]), ("MC (min)", rr[rr["sample"] > 0])]:
-        if not g.empty:
-            axs[0].plot(f, [g[f"drm_sin{k}"].min() for k in fr], "o-", label=lab)
-            axs[1].plot(f, [g[f"tol_sin{k}"].min() for k in fr], "o-", label=lab)
-    tt = rr[(rr.corner == "tt") & (rr["sample"] == 0) & np.isclose(rr.vdd, 1.2) & np.isclose(rr.temp, 27)]
-    if not tt.empty:
-        axs[0].plot(f, [tt[f"drm_sin{k}"].iloc[0] for k in fr], "k.-", label="tt 27 C 1.2 V")
-    axs[1].axhline(A_RIPPLE, color="r", ls="--", lw=0.8, label="spec 100 mV")
-    for ax, yl in zip(axs, ["dynamic read margin (V)", "tolerated ripple amplitude (V)"]):
+    for ax, fam, lab in ((axs[0], "ripple_read", "VDD ripple"), (axs[1], "ripple_bounce_read", "ripple + bounce")):
+        b = SUPPLY_BENCHES[fam]
+        for kind in ("sin", "sq"):
+            cs = [c for c in b.cases if c.name.startswith(kind)]
+            for bench, style in ((fam + "_spec", "o-"), (fam, "s--")):
+                g = ok[ok.bench == bench]
+                xs = [c.freq for c in cs if f"drm_{c.name}" in g]
+                ys = [g[f"drm_{c.name}"].min() for c in cs if f"drm_{c.name}" in g]
+                if xs:
+                    ax.plot(xs, ys, style, ms=3, label=f"{kind} ({'all corners' if bench.endswith('_spec') else 'margin sets'})")
         ax.set_xscale("log")
-        ax.set_xlabel("ripple frequency (Hz)")
-        ax.set_ylabel(yl)
+        ax.set_xlabel("frequency (Hz)")
+        ax.set_ylabel("worst DRM at spec amplitude (V)")
+        ax.set_title(lab, fontsize=9)
         ax.grid(alpha=0.3)
-        ax.legend(fontsize=7)
+        ax.legend(fontsize=6)
     save(fig, out_md.with_name("supply_drm_vs_freq.png"), dpi=75)
+    cases = {c.name: c for b in SUPPLY_BENCHES.values() for c in b.cases}
     L = ["# sram6t supply rejection (read under VDD ripple and VGND bounce)", "",
          f"Produced by `make supply` from {', '.join(f'`{r}`' for r in results)} (plans/supply.yaml). "
          f"Rail model in the bench: R {RAIL['r_ohm']:g} ohm and L {RAIL['l_h'] * 1e12:g} pH per rail, "
          f"{RAIL['c_dec_f'] * 1e15:g} fF decoupling between the cell VDD and VGND pins, "
-         f"{RAIL['c_bl_f'] * 1e15:g} fF wire capacitance per bit line (reasons: reports/supply.txt). "
-         f"Spec amplitudes: {A_RIPPLE * 1e3:g} mV on VDD (sine or step), {A_BOUNCE * 1e3:g} mV on VGND.", "",
+         f"{RAIL['c_bl_f'] * 1e15:g} fF wire capacitance per bit line (reasons: tools/draw_supply_benches.py). "
+         f"Spec amplitudes: {A_RIPPLE * 1e3:g} mV on VDD (sine, square or step), {A_BOUNCE * 1e3:g} mV on VGND "
+         "(edge pulses, or lasting the whole read: a step, a sine, a square). Read: precharge to 0.2 ns, word "
+         "line 0.4 ns (the read window), end state judged at 1.2 ns on restored rails.", "",
          f"**Verdict: {'no upset' if n_up == 0 else f'{n_up} upsets'} at the spec amplitudes** over "
          f"{sup[['corner', 'temp', 'vdd', 'sample']].drop_duplicates().shape[0]} conditions x samples "
-         f"({len(sup)} rows, {failed} failed samples).", "",
+         f"({len(sup)} rows, {failed} failed samples); the calibration below shows the same stimulus upsetting a "
+         "cell that should fail.", "",
          "DRM = the minimum storage-node separation during the read window (signed by the stored value); "
-         "tolerated amplitude = the largest primary amplitude without upset (bisection, 10 mV, capped at 1.2 V).", "",
-         _md_table(tab) if not tab.empty else "(no rows)", "",
+         "tolerated amplitude = the largest primary amplitude without upset (bisection, 10 mV, capped at 1.2 V); "
+         "'spec only': the case was run at its spec amplitude only (every corner, temperature and VDD of the "
+         "plan). Worst phase: of the wave against the word line (0: VDD minimum, resp. the low half of a square, "
+         "at the word-line rise).", "",
+         "Cases: " + "; ".join(f"`{n}`: {_stim_text(c)}" for n, c in cases.items() if n in set(tab["case"])) + ".",
+         "", _md_table(tab) if not tab.empty else "(no rows)", "",
          "![DRM vs frequency](supply_drm_vs_freq.png)", ""]
-    st = supply_statistics(df)
-    if not st.empty:
-        tab2 = st.assign(**{"mu (mV)": (st.mu * 1e3).round(1), "sigma (mV)": (st.sigma * 1e3).round(1),
-                            "min (mV)": (st["min"] * 1e3).round(1), "mu/sigma": st.mu_over_sigma.round(1),
-                            "P_fail (Gauss)": st.p_fail_gauss.map(lambda v: "< 1e-15" if v < 1e-15 else f"{v:.1e}"),
-                            "Shapiro p": st.shapiro_p.round(3),
-                            "min at (sigma)": ((st["min"] - st.mu) / st.sigma).round(2),
-                            "Gauss expects": st.n.map(lambda n: round(expected_min_z(n), 2))})
-        tab2 = tab2[["corner", "temp", "vdd", "metric", "n", "failed_samples", "mu (mV)", "sigma (mV)",
-                     "min (mV)", "mu/sigma", "P_fail (Gauss)", "Shapiro p", "min at (sigma)", "Gauss expects"]]
-        st.to_csv(out_md.with_name("supply_statistics.csv"), index=False)
-        L += ["## Monte Carlo statistics of the margins", "",
-              f"Per MC condition, over the mismatch samples (nominal row excluded). Margins that fail below 0: "
-              f"`drm_margin` = smallest DRM over the cases at spec amplitude minus the {SEP_LOST * 1e3:g} mV "
-              "separation at which the value counts as lost; `extra_min` = smallest tolerated-minus-spec "
-              "amplitude over the cases; `extra_<case>` per case. Cases whose bisection reached the "
-              f"{ACAP:g} V cap in any sample are left out (the capped value is a bound, not a sample). "
-              "P_fail (Gauss) = Phi(-mu/sigma), an extrapolation: read it with the Shapiro-Wilk p "
-              "(small p: the tail is not Gaussian); 'min at (sigma)' is the smallest sample in sigma units "
-              "next to the expected smallest of n Gaussian samples (Blom). Full table: supply_statistics.csv.", "",
-              _md_table(tab2), ""]
-        worst = st[st.metric == "extra_min"].sort_values("mu_over_sigma").head(1)
-        if not worst.empty:
-            w = worst.iloc[0]
-            short = (w["min"] - w.mu) / w.sigma > expected_min_z(w.n)
-            L += [f"The tolerated-amplitude headroom spreads widely (sigma {w.sigma * 1e3:.0f} mV at "
-                  f"{w.corner} {w.temp:g} C {w.vdd:g} V, mu/sigma {w.mu_over_sigma:.1f}): near the upset amplitude "
-                  "the outcome of a 0.4 ns read is a race, so the headroom is not linear in the mismatch. "
-                  + ("Its smallest sample lies above the Gaussian expectation (a short low tail in 40 samples, "
-                     "weak evidence), so Phi(-mu/sigma) more likely over-states the rate than under-states it; "
-                     if short else
-                     "Its low tail is not shorter than a Gaussian's; ")
-                  + "the table is a statistic of 40 samples, not a high-sigma fail rate.", ""]
-    if dc_statistics and Path(dc_statistics).exists() and not st.empty:
+    # ---- calibration
+    cal = sup[sup.bench == "dc_read_cal"]
+    if not cal.empty:
+        r = cal.iloc[0]
+        L += ["## Calibration: the bench can fail", "",
+              f"`dc_read_cal`: the stimulus of `{DC_CASE.name}` at its spec amplitude on a cell whose pull-down "
+              f"holding the '0' node (XMPDR, stored Q = 1) has its threshold raised by {CAL_DVT:g} V (a planted "
+              f"weak device, set as its mismatch variable), {r.corner} {r.temp:g} C {r.vdd:g} V: separation without "
+              f"noise {r.drm_ref * 1e3:.0f} mV (it reads), with the stimulus {r[f'drm_{DC_CASE.name}'] * 1e3:.0f} mV, "
+              f"**upset = {int(r[f'upset_{DC_CASE.name}'])}**. tests/test_supply.py brackets the planted shift: "
+              "a smaller one survives the stimulus, this one does not.", ""]
+    # ---- MC statistics of the dynamic read margin, per precharge
+    rows = []
+    for bench, pre in (("dc_read", "PMOS to VDD"), ("dc_read_pchn", "drawn NMOS to VDD - VT")):
+        st = supply_statistics(df[df.bench == bench])
+        if st.empty:
+            continue
+        st = st[st.metric == f"extra_{DC_CASE.name}"]
+        caps = df[(df.bench == bench) & (df["sample"] > 0)].groupby(["corner", "temp", "vdd"])[
+            f"capped_{DC_CASE.name}"].sum()
+        for r in st.itertuples():
+            rows.append({"precharge": pre, "corner": r.corner, "temp": r.temp, "vdd": r.vdd, "n": r.n,
+                         "failed": r.failed_samples, "mu (mV)": round(r.mu * 1e3, 1),
+                         "sigma (mV)": round(r.sigma * 1e3, 1), "min (mV)": round(r.min * 1e3, 1),
+                         "mu/sigma": round(r.mu_over_sigma, 2), "Shapiro p": round(r.shapiro_p, 3),
+                         "min at (sigma)": round((r.min - r.mu) / r.sigma, 2),
+                         "Gauss expects": round(expected_min_z(r.n), 2)})
+        # the statistics drop a case that reached the cap in any sample: count them
+        for (c, t, v), ncap in caps.items():
+            if ncap and not any(x["precharge"] == pre and x["corner"] == c for x in rows):
+                rows.append({"precharge": pre, "corner": c, "temp": t, "vdd": v, "n": "-", "failed": "-",
+                             "mu (mV)": f"{int(ncap)} samples at the 1.2 V cap"})
+    if rows:
+        L += ["## Dynamic read margin: Monte Carlo statistics", "",
+              f"The dynamic read margin (VCELL idea of the Berkeley seed, in a transient read) = the extra DC offset "
+              f"of the cell VDD tolerated before upset beyond the spec 100 mV, with the 50 mV VGND offset on "
+              f"(`{DC_CASE.name}`), 40 mismatch samples (seeds 1..40; both stored values, the worse per sample). "
+              "'min at (sigma)': the smallest sample in sigma units beside the expected smallest of n Gaussian "
+              f"samples (Blom). Requirement: {need:.2f} sigma (1 Mb, 1e-3 die fails, handbook 6.1).", "",
+              _md_table(pd.DataFrame(rows)), ""]
+    # ---- high-sigma
+    hp = Path(highsigma) if highsigma else out_md.parent / "reports/supply_highsigma.csv"
+    if hp.exists():
+        h = pd.read_csv(hp).iloc[0]
+        L += ["## High-sigma statement (importance sampling)", "",
+              f"Mean-shift importance sampling of P(upset) per read under the same stimulus at {h.corner} "
+              f"{h.temp:g} C {h.vdd:g} V (reports/supply_highsigma.md, `tools/supply_highsigma.py`): MPFP at "
+              f"beta = {h.beta_form:.2f} sigma, P(upset) = {h.p_upset:.3g} (95 % CI {h.ci_lo:.3g} .. {h.ci_hi:.3g}) "
+              f"= **{h.sigma_equiv:.2f} sigma** against the {h.required_sigma:.2f} required ("
+              + ("met" if h.sigma_equiv >= h.required_sigma else "NOT met") + f"; {int(h.n_is)} importance samples, "
+              f"{int(h.ngspice_reads)} transient reads, {h.seconds / 60:.0f} min).", ""]
+    # ---- handbook worst case
+    hb = df[(df.bench == "hb_read_butterfly") & (df.status == "ok")]
+    if not hb.empty:
+        from .worstcase import SIGMA_DEVICE
+        w = hb.loc[hb.hb_read_margin_rel.idxmin()]
+        s_ = hb.loc[hb.hb_read_snm.idxmin()]
+        piv = hb.pivot_table(index=["temp", "vdd"], columns="corner", values="hb_read_margin", aggfunc="min") * 1e3
+        L += ["## Handbook worst-case read (every device at its own corner)", "",
+              f"bitcellmargins.worstcase: on top of the global corner, each device of the cell shifted by "
+              f"{SIGMA_DEVICE:.2f} sigma of its own (delvto and L, the kit's mismatch sigmas; a pair at 6.1 sigma of "
+              "its difference, handbook): on the side storing 0 the access device strong, the pull-down weak, the "
+              "pull-up strong; on the other side the pull-down strong, the pull-up and the access weak; both stored "
+              "values, the worse reported. Handbook read margin = trip voltage of the other inverter minus the read "
+              "level of the '0' node (the handbook asks 5-10 % of VCC).", "",
+              f"Worst handbook read margin {w.hb_read_margin * 1e3:.0f} mV = {w.hb_read_margin_rel * 100:.1f} % of "
+              f"VDD at {w.corner} {w.temp:g} C {w.vdd:g} V; worst read SNM in that condition "
+              f"{s_.hb_read_snm * 1e3:.0f} mV at {s_.corner} {s_.temp:g} C {s_.vdd:g} V. Handbook read margin (mV):",
+              "", _md_table(piv.round(0).reset_index()), ""]
+    if dc_statistics and Path(dc_statistics).exists():
         dc = pd.read_csv(dc_statistics)
         dc = dc[(dc.metric == "vcell_rm") & (dc.view == "schematic")]
         rows = []
-        for (c, t, v), _ in st.groupby(["corner", "temp", "vdd"]):
-            g = dc[(dc.corner == c) & np.isclose(dc.temp, t) & np.isclose(dc.vdd, v)]
-            if g.empty:
+        for (c, t, v), g in dc.groupby(["corner", "temp", "vdd"]):
+            if not ((c, t, v) in {("tt", 27.0, 1.2), ("fs", 125.0, 1.08)}):
                 continue
             g = g.iloc[0]
             rows.append({"corner": c, "temp": t, "vdd": v, "n": int(g.n),
                          "VCELL RM mu (mV)": round(g.mu * 1e3, 1), "sigma (mV)": round(g.sigma * 1e3, 1),
-                         f"mu/sigma of RM - {A_RIPPLE * 1e3:g} mV": round((g.mu - A_RIPPLE) / g.sigma, 1),
                          f"mu/sigma of RM - {(A_RIPPLE + A_BOUNCE) * 1e3:g} mV":
                              round((g.mu - A_RIPPLE - A_BOUNCE) / g.sigma, 1)})
         if rows:
             L += ["## DC bound from the VCELL-sweep read margin", "",
-                  f"A 1 MHz ripple is a DC offset over the read (tests/test_supply.py), and it moves only the cell "
-                  "supply while the bit lines and word line stay on the quiet rail: that is the VCELL sweep of the "
-                  "Berkeley paper, measured as a DC read with the word line held on. Its margin minus the spec "
-                  "amplitude bounds the low-frequency case from below (a DC read never ends; the transient read "
-                  "above tolerates more); counting the 50 mV VGND bounce as DC as well is more pessimistic still "
-                  f"(in the bench it is two 90 ps pulses). Source: `{dc_statistics}` (make signoff, "
-                  "40 MC samples per condition).", "", _md_table(pd.DataFrame(rows)), ""]
-            from .statistics import required_sigma
-            k = required_sigma(1 << 20, 1e-3)
-            both = f"mu/sigma of RM - {(A_RIPPLE + A_BOUNCE) * 1e3:g} mV"
-            lo = min(rows, key=lambda r: r[both])
-            one = f"mu/sigma of RM - {A_RIPPLE * 1e3:g} mV"
-            L += [f"Against the {k:.2f} sigma a 1 Mb array needs (1e-3 die fail, handbook): the ripple alone holds "
-                  f"{min(r[one] for r in rows):.1f} sigma even as DC; with the bounce counted as DC the bound drops to "
-                  f"{lo[both]:.1f} sigma at {lo['corner']} {lo['temp']:g} C {lo['vdd']:g} V"
-                  + (", below the requirement: at the high-sigma level the cell relies on the bounce being short, "
-                     "which the 40-sample transient statistics above show but do not prove." if lo[both] < k else "."), ""]
+                  "The DC read (word line held on for ever, Berkeley VCELL sweep) with the 150 mV of ripple + bounce "
+                  f"counted as a DC rail loss: a lower bound of the transient read above. Source: `{dc_statistics}` "
+                  "(make signoff, 40 MC samples per condition).", "", _md_table(pd.DataFrame(rows)), ""]
     out_md.write_text("\n".join(L) + "\n")
     return out_md

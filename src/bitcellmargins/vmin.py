@@ -19,7 +19,7 @@ from .plots import pyplot, save
 from .statistics import required_sigma, summarize
 
 OPS = {"hold": ("vmin", "hold_butterfly", "hold_snm"), "read": ("vmin", "read_butterfly", "read_snm"),
-       "write": ("vmin", "write_butterfly", "wnm"), "write+assist": ("vmin_assist", "write_butterfly", "wnm")}
+       "write": ("vmin", "write_butterfly", "wnm"), "write+assist": ("vmin_assist", "write_butterfly_assist_pex", "wnm")}
 
 
 def curves(df):
@@ -98,8 +98,8 @@ def write_vmin_report(results, out_md):
          f"Produced by `make vmin` from {', '.join(f'`{r}`' for r in results)} (plans/vmin.yaml: 5 corners, 27 C, "
          "VDD 0.4-1.2 V, 40 MC samples per point). Requirement: mu/sigma >= "
          f"{need:.2f} (1 Mb, one failing die in a thousand, one-sided; statistics.required_sigma). "
-         "Vmin is interpolated linearly between swept VDD points; write+assist has the column ground raised "
-         "to 100 mV during the write.", "",
+         "Vmin is interpolated linearly between swept VDD points; write+assist is the write with the column "
+         "ground raised by the drawn vgndassist block (extracted; cells/assist/datasheet.md).", "",
          _md_table(shown), "", "Limiting operation (lowest mu/sigma, without assist) per VDD and corner:", "",
          _md_table(lim), "", "![Vmin](vmin.png)", "",
          "Mean margin and mu/sigma vs VDD at tt, sf and fs (dotted: the requirement).", ""]
