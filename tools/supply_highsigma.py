@@ -41,7 +41,7 @@ def main(argv=None):
     ap.add_argument("--temp", type=float, default=125.0)
     ap.add_argument("--vdd", type=float, default=1.08)
     ap.add_argument("--iters", type=int, default=3)
-    ap.add_argument("--max-sims", type=int, default=1200, help="importance samples (each: both stored values)")
+    ap.add_argument("--max-sims", type=int, default=800, help="importance samples (each: both stored values)")
     ap.add_argument("--out", default=str(OUT))
     a = ap.parse_args(argv)
     t0 = time.time()

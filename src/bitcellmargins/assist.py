@@ -23,7 +23,8 @@ import pandas as pd
 
 from .datasheet import _md_table, evaluate_spec, show
 from .plots import pyplot, save
-from .statistics import gaussian_fail_probability, required_sigma, summarize
+from .assistbench import TRAN_ASSIST
+from .statistics import required_sigma, summarize
 
 KEYS = ["corner", "temp", "vdd"]
 PCH_W = 0.6   # um, the NMOS precharge device of cells/assist/pchn.sch
@@ -246,13 +247,18 @@ def vmin_gain(df):
         return pd.DataFrame(), need
     c = pd.concat(cur, ignore_index=True)
     c = c[c.corner.isin(sorted(df[df.set == "drawn_vdd"].corner.unique()))]
-    t = vmin_table(c, need).pivot(index="corner", columns="op", values="vmin")
+    if c.empty:
+        return pd.DataFrame(), need
+    vt = vmin_table(c, need)
+    t = vt.pivot(index="corner", columns="op", values="vmin")
+    low = {(r.corner, r.op) for r in vt.itertuples() if r.note.startswith("met at the lowest")}
     out = []
     for corner, r in t.iterrows():
         no = max(r.get("write", np.nan), r.get("hold", np.nan), r.get("read", np.nan))
         yes = max(r.get("write+assist", np.nan), r.get("hold (assist on column)", np.nan), r.get("read", np.nan))
         v = lambda x: "-" if not np.isfinite(x) else f"{x:.3f} V"  # noqa: E731
-        out.append({"corner": corner, **{op: v(r.get(op, np.nan)) for op in ops},
+        out.append({"corner": corner, **{op: ("<= " if (corner, op) in low else "") + v(r.get(op, np.nan))
+                                         for op in ops},
                     "write Vmin gain": f"{(r['write'] - r['write+assist']) * 1e3:.0f} mV"
                     if np.isfinite(r.get("write", np.nan)) and np.isfinite(r.get("write+assist", np.nan)) else "-",
                     "cell Vmin off / on": f"{v(no)} / {v(yes)}",
@@ -375,8 +381,10 @@ def write_assist_datasheet(results, out_md, levels_dir, spec="cells/assist/spec.
                               i_assist=lv.i_assist.map(lambda v: f"{v * 1e6:.1f} uA"),
                               vgnd_off=lv.vgnd_off.map(lambda v: f"{v * 1e6:.2f} uV"))[
               ["corner", "temp", "vdd", "vgnd_dc", "i_assist", "vgnd_off"]]), "",
-          "Energy of the assist per column write (1.2 V, ~0.45 ns of WA): I x 1.2 V x 0.45 ns, 30-50 fJ, "
-          "of the order of one bit-line swing (10-20 fF x 1.44 V^2).", ""]
+          f"Energy of the assist per column write: I x VDD x the {TRAN_ASSIST['wa_width'] * 1e12:.0f} ps of WA = "
+          f"{lv.i_assist.min() * 1.2 * TRAN_ASSIST['wa_width'] * 1e15:.0f}-"
+          f"{lv.i_assist.max() * 1.2 * TRAN_ASSIST['wa_width'] * 1e15:.0f} fJ (one bit line of 10 fF swung by "
+          "1.2 V takes 14 fJ).", ""]
     # ---- assist figures
     af = assist_figures(df)
     L += ["## Assist figures from the drawn block (1.2 V, 27 C, 40 MC)", "",
@@ -394,7 +402,8 @@ def write_assist_datasheet(results, out_md, levels_dir, spec="cells/assist/spec.
     if not vt.empty:
         L += ["## Vmin gain of the drawn assist", "",
               f"Lowest VDD at which mu/sigma (40 MC) of each margin meets {need:.2f} (1 Mb, one die in a thousand, "
-              "one-sided; linear between the swept 0.6-1.0, 1.2 V points; `<=`-free values are interpolated). 'hold' "
+              "one-sided; linear between the swept 0.6-1.0, 1.2 V points; '<=': met at the lowest swept point, an upper "
+              "bound). 'hold' "
               "is the unaccessed cell of a written column with WA low, 'hold (assist on column)' the same cell with "
               "the raised ground: the assist costs it margin, and the cell Vmin with assist takes it. fs is left out "
               "(its write meets the requirement at 0.4 V without assist, cells/sram6t/vmin.md).", "",
@@ -407,6 +416,8 @@ def write_assist_datasheet(results, out_md, levels_dir, spec="cells/assist/spec.
     vg = df[df.set == "vgnd"]
     if not vg.empty:
         t, meet = vgnd_tradeoff(df)
+        hi = float(lv.vgnd_dc.max())
+        lo = float(np.nanmin(meet.vgnd_meet)) if np.isfinite(meet.vgnd_meet).any() else float("nan")
         L += ["## Design sweep: the level (ideal VGND source, IBM criterion)", "",
               "Only to choose the level, not an assist figure: write sigma (WNM, accessed cell) and retention "
               "sigma (hold SNM of an unaccessed cell) against an ideal column ground; the IBM seed raises VGND "
@@ -416,8 +427,10 @@ def write_assist_datasheet(results, out_md, levels_dir, spec="cells/assist/spec.
                                     write_ms_at_0=meet.write_ms_at_0.map("{:.1f}".format),
                                     hold_ms_at_0=meet.hold_ms_at_0.map("{:.1f}".format))), "",
               f"![VGND trade-off]({plot_tradeoff(t, outdir)})", "",
-              "The drawn block's 0.15-0.26 V (above) sits below every meeting point: it buys write sigma while "
-              "the retention sigma of the unaccessed cells stays above the write sigma.", ""]
+              (f"The drawn block's highest level, {hi * 1e3:.0f} mV (DC, any corner and temperature), sits below "
+               f"the lowest meeting point ({lo * 1e3:.0f} mV): it buys write sigma while the retention sigma of the "
+               "unaccessed cells stays above the write sigma." if np.isfinite(lo) and hi < lo else
+               f"The drawn block's highest level is {hi * 1e3:.0f} mV; lowest meeting point {lo * 1e3:.0f} mV."), ""]
     # ---- precharge
     cv = vbl_curves(df)
     if not cv.empty:
@@ -437,6 +450,8 @@ def write_assist_datasheet(results, out_md, levels_dir, spec="cells/assist/spec.
     # ---- spec
     if Path(spec).exists():
         sp = yaml.safe_load(Path(spec).read_text())
+        if "vgnd_wlr" in df:   # rows of runs parsed before the metric existed
+            df = df.assign(vgnd_wlr_rel=df.vgnd_wlr / df.vdd)
         ev = evaluate_spec(df, sp)
         briefs = {s["name"]: s.get("brief", "") for s in sp["specs"]}
         ev.insert(3, "brief", ev.name.map(briefs))

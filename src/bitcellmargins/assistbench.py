@@ -35,6 +35,7 @@ subcircuit and reorders the call's nets by port name.
 """
 from __future__ import annotations
 
+import functools
 import os
 import re
 from dataclasses import dataclass
@@ -95,6 +96,7 @@ class AssistBench(Bench):
     sch_name: str = ""
     block: str = ""           # subcircuit swapped for its extracted view ("" = schematic)
     block_path: str = ""      # ... or for this netlist (relative to the repository)
+    on_only: bool = False     # only the WA-high half of each sample (the CI gate's short form)
 
     @property
     def sch(self):
@@ -114,7 +116,18 @@ class AssistBench(Bench):
                "tpre": f"{READ_PCH['tpre']:.6g}", "tr": f"{TRAN['tr']:.6g}"}
         for k, v in own.items():
             text = text.replace("{" + k + "}", v)
-        return text
+        return wa_high_only(text, vdd) if self.on_only else text
+
+
+def wa_high_only(text, vdd):
+    """The control text without its WA-low half: the lines from the first one
+    that sets WA low up to the first that sets it high are dropped."""
+    lines = text.splitlines()
+    low = ("alter vwa dc = 0", "alter @vwa[pulse] = [ 0 0 ")
+    high = (f"alter vwa dc = {vdd:.6g}", f"alter @vwa[pulse] = [ 0 {vdd:.6g} ")
+    a = next(i for i, ln in enumerate(lines) if ln.strip().startswith(low))
+    b = next(i for i, ln in enumerate(lines) if i > a and ln.strip().startswith(high))
+    return "\n".join(lines[:a] + lines[b:]) + "\n"
 
 
 # ------------------------------------------------------------------ parsers
@@ -123,10 +136,14 @@ def _vg(d, name):
     return float(np.mean(v))
 
 
-def parse_write_assist(d, seed, cond, var):
+BOTH = (("off", "_off"), ("on", ""))
+ON = (("on", ""),)
+
+
+def parse_write_assist(d, seed, cond, var, tags=BOTH):
     vdd = cond["vdd"]
     met, cur = {}, {}
-    for tag, sfx in (("off", "_off"), ("on", "")):
+    for tag, sfx in tags:
         v, a0, b0 = _butterfly(d, seed, vdd, f"{tag}w0")
         _, a1, b1 = _butterfly(d, seed, vdd, f"{tag}w1")
         vg0, vg1 = _vg(d, f"{tag}vg0_{seed}"), _vg(d, f"{tag}vg1_{seed}")
@@ -140,10 +157,10 @@ def parse_write_assist(d, seed, cond, var):
     return met, cur
 
 
-def parse_hold_assist(d, seed, cond, var):
+def parse_hold_assist(d, seed, cond, var, tags=BOTH):
     vdd = cond["vdd"]
     met, cur = {}, {}
-    for tag, sfx in (("off", "_off"), ("on", "")):
+    for tag, sfx in tags:
         v, a, b = _butterfly(d, seed, vdd, tag)
         s1, s2 = m.butterfly_squares(v, a, b)
         met.update({f"hold_snm{sfx}": min(s1, s2), f"hold_snm_q1{sfx}": s1, f"hold_snm_q0{sfx}": s2,
@@ -184,15 +201,18 @@ def _tran_metrics(d, seed, vdd, tag):
            "tw_time_to_flip": float(flip[0]) - t_r if len(flip) and np.isfinite(t_r) else np.nan,
            "tw_written": float(q[-1] < qb[-1]),
            "vgnd_wlr": float(np.interp(t_r, t, vg)) if np.isfinite(t_r) else np.nan,
+           "vgnd_wlr_rel": float(np.interp(t_r, t, vg)) / vdd if np.isfinite(t_r) else np.nan,
            "vgnd_end": float(np.interp(t_f, t, vg)), "vgnd_min": float(vg[win].min()),
            "vgnd_max": float(vg[win].max()), "wa_lead": t_r - ta if np.isfinite(t_r) else np.nan}
     return met, {"t": t, "bl": bl, "wl": wl, "q": q, "qb": qb, "vgnd": vg, "wa": wa}
 
 
-def parse_tran_assist(d, seed, cond, var):
+def parse_tran_assist(d, seed, cond, var, tags=BOTH):
     vdd = cond["vdd"]
-    off, cur_off = _tran_metrics(d, seed, vdd, "off")
     on, cur = _tran_metrics(d, seed, vdd, "on")
+    if tags == ON:
+        return on, cur
+    off, cur_off = _tran_metrics(d, seed, vdd, "off")
     met = dict(on)
     met.update({f"{k}_off": v for k, v in off.items()})
     cur.update({"vgnd_off": cur_off["vgnd"], "q_off": cur_off["q"], "bl_off": cur_off["bl"]})
@@ -225,9 +245,11 @@ def parse_read_pchn(d, seed, cond, var):
     return met, cur
 
 
-def _mk(name, ctl, parse, desc, variants=None, combine=None, block="", sch_name="", params=None, block_path=""):
+def _mk(name, ctl, parse, desc, variants=None, combine=None, block="", sch_name="", params=None, block_path="",
+        on_only=False):
     return AssistBench(name, ctl, parse, dict(variants or {"": {}}), dict(combine or {}), description=desc,
-                       params=dict(params or {}), sch_name=sch_name, block=block, block_path=block_path)
+                       params=dict(params or {}), sch_name=sch_name, block=block, block_path=block_path,
+                       on_only=on_only)
 
 
 def _benches():
@@ -250,6 +272,12 @@ def _benches():
                 "Transient write with the drawn raised-VGND block, WA with the write enable" + view,
                 block=blk, sch_name="tran_write_assist", params=tran_params),
         ]
+    # the CI gate's short form: the schematic block, WA high only
+    for base, parse in (("write_butterfly_assist", parse_write_assist), ("hold_butterfly_assist", parse_hold_assist),
+                        ("tran_write_assist", parse_tran_assist)):
+        out.append(_mk(f"{base}_gate", base, functools.partial(parse, tags=ON),
+                       f"{base}, WA high only (CI gate)", sch_name=base, on_only=True,
+                       params=tran_params if base.startswith("tran") else None))
     # the first drawn vgndassist (issue 5), for the before/after comparison
     out.append(_mk("tran_write_assist_v1", "tran_write_assist", parse_tran_assist,
                    "Transient write with the first vgndassist (before the issue-10 redesign)", block="vgndassist",

@@ -28,6 +28,7 @@ Summaries: ``drm_ref`` (no noise), ``drm_min``, ``upset_any``, ``extra_min``.
 """
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass
 
 import numpy as np
@@ -67,6 +68,7 @@ class Case:
     bsq: float = 0.0      # VGND square amplitude, anti-phase to the VDD wave
     inphase: bool = False  # VGND wave in phase with the VDD wave (both low together) instead
     scale_bounce: bool = True  # False: the VGND parts stay at their amplitude while k scales VDD
+    atol: float = ATOL    # bisection resolution of the primary amplitude
 
     @property
     def aprim(self):
@@ -116,7 +118,6 @@ def both_cases():
 
 def spec_only(cases):
     """The cases at spec amplitude only (upset verdict and margin, no bisection)."""
-    import dataclasses
     return [dataclasses.replace(c, acap=c.aprim) for c in cases]
 
 
@@ -145,7 +146,7 @@ class SupplyBench(Bench):
                                 bphname="in phase" if c.inphase else "in anti-phase (VGND high where VDD is low)",
                                 kbname="with it" if c.scale_bounce else "fixed",
                                 aprim=f"{c.aprim:.6g}", kcap=f"{c.acap / c.aprim:.6g}",
-                                acap=f"{c.acap:.6g}", atol=f"{ATOL:.6g}", seplost=f"{SEP_LOST:.6g}", **base)
+                                acap=f"{c.acap:.6g}", atol=f"{c.atol:.6g}", seplost=f"{SEP_LOST:.6g}", **base)
         return text
 
 
@@ -225,11 +226,21 @@ SUPPLY_BENCHES["dc_read_cal"] = _bench(
     "dc_read_cal", spec_only([DC_CASE]), f"Calibration: dc_read at spec amplitude, pull-down XMPDR threshold "
     f"+{CAL_DVT:g} V", variants={"q1": STATES["q1"]},
     pre=(f"alter @n.x1.xmpdr.nsg13_lv_nmos[delvto] = {CAL_DVT:g}",))
-# the CI gate's short form: one case per kind of stimulus at spec amplitude
-GATE_CASES = ("sin1g", "sq1g", "bounce_long", "bsq1g", "sin1m_b", "droop_b", "sq1g_b", "sin5g_b")
+# the CI gate's short form: a case per kind of stimulus at spec amplitude (the VDD sine at
+# the word-line rate, the bounce over the whole read, both as DC offsets, the droop with
+# the bounce step, both as squares), and the DC-like margin at phase 0 (the worst one in
+# every make supply run) to 40 mV
+GATE_CASES = ("sin1g", "bounce_long", "sin1m_b", "droop_b", "sq1g_b")
 _all = {c.name: c for _n, _c, _d in _FAMILIES for c in _c}
+# (stored Q = 1 only: nominal devices make the two stored values the same read; a cap of
+# 1.0 V, the cell rail at 0.08 V at 1.08 V: the slowest transients lie beyond)
 SUPPLY_BENCHES["supply_gate_spec"] = _bench("supply_gate_spec", spec_only([_all[n] for n in GATE_CASES]),
-                                            "Gate: one case per stimulus kind at spec amplitude")
+                                            "Gate: one case per stimulus kind at spec amplitude, stored Q = 1",
+                                            variants={"q1": STATES["q1"]})
+GATE_DC_CASE = dataclasses.replace(DC_CASE, nph=1, atol=0.04, acap=1.0)
+SUPPLY_BENCHES["dc_read_gate"] = _bench("dc_read_gate", [GATE_DC_CASE],
+                                        "Gate: dc_read at phase 0, 40 mV resolution, 1 V cap, stored Q = 1",
+                                        variants={"q1": STATES["q1"]})
 
 BENCHES.update(SUPPLY_BENCHES)
 
@@ -290,6 +301,11 @@ def supply_statistics(df):
     # a capped case carries no statistics (its sigma is that of a bound)
     st = st[st.capped == 0].reset_index(drop=True)
     return st
+
+
+def stats_isf(p):
+    from scipy import stats
+    return float(stats.norm.isf(p)) if p > 0 else float("inf")
 
 
 def _case_table(ok):
@@ -405,38 +421,41 @@ def write_supply_report(results, out_md, dc_statistics=None, highsigma=None):
               f"holding the '0' node (XMPDR, stored Q = 1) has its threshold raised by {CAL_DVT:g} V (a planted "
               f"weak device, set as its mismatch variable), {r.corner} {r.temp:g} C {r.vdd:g} V: separation without "
               f"noise {r.drm_ref * 1e3:.0f} mV (it reads), with the stimulus {r[f'drm_{DC_CASE.name}'] * 1e3:.0f} mV, "
-              f"**upset = {int(r[f'upset_{DC_CASE.name}'])}**. tests/test_supply.py brackets the planted shift: "
+              f"**upset = {int(r[f'upset_{DC_CASE.name}'])}**. tests/test_supply_cases.py brackets the planted shift: "
               "a smaller one survives the stimulus, this one does not.", ""]
     # ---- MC statistics of the dynamic read margin, per precharge
+    from .statistics import normality
     rows = []
+    e, cap = f"extra_{DC_CASE.name}", f"capped_{DC_CASE.name}"
     for bench, pre in (("dc_read", "PMOS to VDD"), ("dc_read_pchn", "drawn NMOS to VDD - VT")):
-        st = supply_statistics(df[df.bench == bench])
-        if st.empty:
+        d = df[(df.bench == bench) & (df["sample"] > 0)]
+        if d.empty or e not in d:
             continue
-        st = st[st.metric == f"extra_{DC_CASE.name}"]
-        caps = df[(df.bench == bench) & (df["sample"] > 0)].groupby(["corner", "temp", "vdd"])[
-            f"capped_{DC_CASE.name}"].sum()
-        for r in st.itertuples():
-            rows.append({"precharge": pre, "corner": r.corner, "temp": r.temp, "vdd": r.vdd, "n": r.n,
-                         "failed": r.failed_samples, "mu (mV)": round(r.mu * 1e3, 1),
-                         "sigma (mV)": round(r.sigma * 1e3, 1), "min (mV)": round(r.min * 1e3, 1),
-                         "mu/sigma": round(r.mu_over_sigma, 2), "Shapiro p": round(r.shapiro_p, 3),
-                         "min at (sigma)": round((r.min - r.mu) / r.sigma, 2),
-                         "Gauss expects": round(expected_min_z(r.n), 2)})
-        # the statistics drop a case that reached the cap in any sample: count them
-        for (c, t, v), ncap in caps.items():
-            if ncap and not any(x["precharge"] == pre and x["corner"] == c for x in rows):
-                rows.append({"precharge": pre, "corner": c, "temp": t, "vdd": v, "n": "-", "failed": "-",
-                             "mu (mV)": f"{int(ncap)} samples at the 1.2 V cap"})
+        for (c, t, v), g in d.groupby(["corner", "temp", "vdd"]):
+            x = g[g.status == "ok"].groupby("sample")[[e, cap]].min()   # both stored values: the worse
+            mu, sd = float(x[e].mean()), float(x[e].std(ddof=1))
+            rows.append({"precharge": pre, "corner": c, "temp": t, "vdd": v, "n": len(x),
+                         "failed": int((g.status != "ok").sum()), "at the cap": int(x[cap].sum()),
+                         "mu (mV)": round(mu * 1e3, 1), "sigma (mV)": round(sd * 1e3, 1),
+                         "min (mV)": round(float(x[e].min()) * 1e3, 1), "mu/sigma": round(mu / sd, 2),
+                         "Shapiro p": round(normality(x[e].to_numpy())["shapiro_p"], 3),
+                         "min at (sigma)": round((float(x[e].min()) - mu) / sd, 2),
+                         "Gauss expects": round(expected_min_z(len(x)), 2)})
     if rows:
         L += ["## Dynamic read margin: Monte Carlo statistics", "",
               f"The dynamic read margin (VCELL idea of the Berkeley seed, in a transient read) = the extra DC offset "
               f"of the cell VDD tolerated before upset beyond the spec 100 mV, with the 50 mV VGND offset on "
               f"(`{DC_CASE.name}`), 40 mismatch samples (seeds 1..40; both stored values, the worse per sample). "
-              "'min at (sigma)': the smallest sample in sigma units beside the expected smallest of n Gaussian "
-              f"samples (Blom). Requirement: {need:.2f} sigma (1 Mb, 1e-3 die fails, handbook 6.1).", "",
+              "'at the cap': samples that kept their value up to the 1.2 V cap of the bisection (their margin is at "
+              "least the cap; they enter at it). 'min at (sigma)': the smallest sample in sigma units beside the "
+              "expected smallest of n Gaussian samples (Blom): a low tail shorter than a Gaussian's makes "
+              f"Phi(-mu/sigma) pessimistic. Requirement: {need:.2f} sigma (1 Mb, 1e-3 die fails, handbook 6.1); the "
+              "rate itself is the importance-sampling estimate below. The NMOS precharge here starts the read from "
+              "the bit-line level of a long (DC) precharge, VDD - VT.", "",
               _md_table(pd.DataFrame(rows)), ""]
     # ---- high-sigma
+    pm = [r for r in rows if r["precharge"].startswith("PMOS")]
+    mc_w = min(pm, key=lambda r: r["mu/sigma"]) if pm else None
     hp = Path(highsigma) if highsigma else out_md.parent / "reports/supply_highsigma.csv"
     if hp.exists():
         h = pd.read_csv(hp).iloc[0]
@@ -446,7 +465,17 @@ def write_supply_report(results, out_md, dc_statistics=None, highsigma=None):
               f"beta = {h.beta_form:.2f} sigma, P(upset) = {h.p_upset:.3g} (95 % CI {h.ci_lo:.3g} .. {h.ci_hi:.3g}) "
               f"= **{h.sigma_equiv:.2f} sigma** against the {h.required_sigma:.2f} required ("
               + ("met" if h.sigma_equiv >= h.required_sigma else "NOT met") + f"; {int(h.n_is)} importance samples, "
-              f"{int(h.ngspice_reads)} transient reads, {h.seconds / 60:.0f} min).", ""]
+              f"{int(h.ngspice_reads)} transient reads, {h.seconds / 60:.0f} min)."
+              + (f" Convergence is poor ({int(h.n_fail)} failing samples, effective sample size {h.ess:.0f}): the "
+                 "estimate carries a wide interval, and a mean-shift around one FORM point (found on a margin "
+                 "quantised to the 10 mV bisection) samples one failure region; its 95 % upper bound "
+                 f"({h.ci_hi:.2g}) is still {stats_isf(h.ci_hi):.1f} sigma." if h.ess < 30 else ""), "",
+              (f"The 40-sample mu/sigma above ({mc_w['mu/sigma']} at {mc_w['corner']} {mc_w['temp']:g} C "
+               f"{mc_w['vdd']:g} V) and this estimate disagree because the tolerated offset is not Gaussian: near its "
+               "limit a 0.4 ns read is a race, the distribution has a short low tail (smallest sample at "
+               f"{mc_w['min at (sigma)']} sigma where {mc_w['Gauss expects']} is expected), and Phi(-mu/sigma) "
+               "extrapolates a tail that is not there. The spec row on mu/sigma stays as measured (NOT_MET.md)."
+               if mc_w else ""), ""]
     # ---- handbook worst case
     hb = df[(df.bench == "hb_read_butterfly") & (df.status == "ok")]
     if not hb.empty:

@@ -93,16 +93,19 @@ class SupplySimulator:
                           ".options gmin=1e-15", self.body, *loop, ".end", ""])
 
     def g(self, z):
+        """(n, 2): the first component (stored Q = 0 with z) and the mirror (the
+        other stored value); in "margin" mode (the MPFP search, which follows the
+        first component) the second column is not simulated (NaN)."""
         z = np.atleast_2d(np.asarray(z, float))
-        both = np.vstack([z, z[:, self._mirror]])
-        vals = physical(self.vars, both)
+        n = len(z)
+        rows = z if self.mode == "margin" else np.vstack([z, z[:, self._mirror]])
         t0 = time.time()
-        n = len(both)
-        out = run_chunks(self, vals, _run_chunk, n)
-        self.nsim += n
+        out = run_chunks(self, physical(self.vars, rows), _run_chunk, len(rows))
+        self.nsim += len(rows)
         self.nerr += int(np.isnan(out).sum())
         self.seconds += time.time() - t0
-        return np.column_stack([out[:len(z)], out[len(z):]])
+        second = np.full(n, np.nan) if self.mode == "margin" else out[n:]
+        return np.column_stack([out[:n], second])
 
 
 def _run_chunk(task):
