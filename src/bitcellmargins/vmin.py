@@ -73,7 +73,7 @@ def write_vmin_report(results, out_md):
     shown["cell Vmin (no assist)"] = piv["cell Vmin (no assist)"].map(lambda v: f"{v:.3f} V")
     if "cell Vmin (write assist)" in piv:
         shown["cell Vmin (write assist)"] = piv["cell Vmin (write assist)"].map(lambda v: f"{v:.3f} V")
-    shown = shown.reset_index()
+    shown = shown.fillna("-").reset_index()   # an op not run at a corner (fs write+assist)
     lim = []
     for (corner, vdd), g in c.groupby(["corner", "vdd"]):
         g = g[g.op != "write+assist"]

@@ -83,7 +83,7 @@ a sample that fails is a row with `status=error` and its reason.
 | `make pex` | klayout-pex (own Python 3.12 venv) RC/CC extraction of the cell, assist blocks and the flattened array | ~12 min |
 | `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~30 min |
 | `make assist` | the drawn (extracted) assist blocks in their benches: VGND(t) per corner, write/hold/BL-sweep with WA low and high x 40 MC, Vmin gain, read after the NMOS precharge, ideal-source reference sweeps -> `cells/assist/datasheet.md` | 64 min + 1 min report (2 workers, loaded machine) |
-| `make vmin` | hold/read/write (+assist) vs VDD at 5 corners -> `cells/sram6t/vmin.md` | ~4 min |
+| `make vmin` | hold/read/write vs VDD at 5 corners, write with the drawn (extracted) assist at 4 -> `cells/sram6t/vmin.md` | 28 min (2 workers, loaded machine) |
 | `make supply` | read under VDD ripple (sine, square, step) and VGND bounce (pulses, over the whole read, sine, square), alone and together, worst phase; tolerated amplitudes; 40 MC of the dynamic read margin (PMOS and NMOS precharge); calibration; handbook worst-case read; importance-sampled P(upset) -> `cells/sram6t/supply.md`, `reports/supply_highsigma.md` | 61 min + 24 min IS (2 workers, loaded machine) |
 | `make array-signoff` | patterns on the 16x16 array (5 corners, assist, extracted RC) -> `cells/array16x16/datasheet.md` | ~45 min |
 | `make array-pex-patterns` | full checkerboard and half_select on the extracted RC array beside the schematic (tt, ss) -> `cells/array16x16/reports/extracted_patterns.md` | ~45 min (4 workers) |

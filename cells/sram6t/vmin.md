@@ -1,14 +1,14 @@
 # sram6t Vmin
 
-Produced by `make vmin` from `build/vmin/results.csv` (plans/vmin.yaml: 5 corners, 27 C, VDD 0.4-1.2 V, 40 MC samples per point). Requirement: mu/sigma >= 6.01 (1 Mb, one failing die in a thousand, one-sided; statistics.required_sigma). Vmin is interpolated linearly between swept VDD points; write+assist has the column ground raised to 100 mV during the write.
+Produced by `make vmin` from `build/vmin/results.csv` (plans/vmin.yaml: 5 corners, 27 C, VDD 0.4-1.2 V, 40 MC samples per point). Requirement: mu/sigma >= 6.01 (1 Mb, one failing die in a thousand, one-sided; statistics.required_sigma). Vmin is interpolated linearly between swept VDD points; write+assist is the write with the column ground raised by the drawn vgndassist block (extracted; cells/assist/datasheet.md).
 
 | corner | hold | read | write | write+assist | cell Vmin (no assist) | cell Vmin (write assist) |
 |---|---|---|---|---|---|---|
-| ff | <= 0.400 V | 0.504 V | 0.663 V | 0.623 V | 0.663 V | 0.623 V |
-| fs | <= 0.400 V | 0.640 V | <= 0.400 V | <= 0.400 V | 0.640 V | 0.640 V |
-| sf | <= 0.400 V | <= 0.400 V | 0.936 V | 0.884 V | 0.936 V | 0.884 V |
-| ss | <= 0.400 V | 0.502 V | 0.749 V | 0.721 V | 0.749 V | 0.721 V |
-| tt | <= 0.400 V | 0.516 V | 0.709 V | 0.670 V | 0.709 V | 0.670 V |
+| ff | <= 0.400 V | 0.504 V | 0.663 V | 0.634 V | 0.663 V | 0.634 V |
+| fs | <= 0.400 V | 0.640 V | <= 0.400 V | - | 0.640 V | 0.640 V |
+| sf | <= 0.400 V | <= 0.400 V | 0.936 V | 0.885 V | 0.936 V | 0.885 V |
+| ss | <= 0.400 V | 0.502 V | 0.749 V | 0.730 V | 0.749 V | 0.730 V |
+| tt | <= 0.400 V | 0.516 V | 0.709 V | 0.684 V | 0.709 V | 0.684 V |
 
 Limiting operation (lowest mu/sigma, without assist) per VDD and corner:
 
