@@ -59,6 +59,11 @@ hand-compare: $(STAMP)
 -include mk/pex.mk
 -include mk/array.mk
 -include mk/assist.mk
+-include mk/gate.mk
+-include mk/faults.mk
+-include mk/nbl.mk
+-include mk/runner.mk
+-include mk/views.mk
 
 clean:
 	rm -rf build

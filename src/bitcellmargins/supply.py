@@ -33,6 +33,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .runsafe import atomic_csv, atomic_write_text
 from .benches import BENCH_DIR, BENCHES, Bench, SampleError, STATES, read_wrdata
 
 # read timing: precharge until tpre, word line from tpre+0.1 ns for tw (read window),
@@ -511,5 +512,5 @@ def write_supply_report(results, out_md, dc_statistics=None, highsigma=None):
                   "The DC read (word line held on for ever, Berkeley VCELL sweep) with the 150 mV of ripple + bounce "
                   f"counted as a DC rail loss: a lower bound of the transient read above. Source: `{dc_statistics}` "
                   "(make signoff, 40 MC samples per condition).", "", _md_table(pd.DataFrame(rows)), ""]
-    out_md.write_text("\n".join(L) + "\n")
+    atomic_write_text(out_md, "\n".join(L) + "\n")
     return out_md
