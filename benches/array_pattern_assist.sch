@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Pattern bench: 16x16 array with the raised-VGND write assist on every column (WA = WE); stimulus PWL sources appended per pattern by bitcellmargins.pattern} 0 -80 0 0 0.4 0.4 {}
+T {Pattern bench: 16x16 array with the raised-VGND write assist on every column (WA from its own stimulus: end of precharge); stimulus PWL sources appended per pattern by bitcellmargins.pattern} 0 -80 0 0 0.4 0.4 {}
 C {cells/array16x16/array16x16.sym} 400 0 0 0 {name=xarr}
 C {lab_pin.sym} 380 20 0 0 {name=l1 sig_type=std_logic lab=wlin0}
 C {lab_pin.sym} 380 40 0 0 {name=l2 sig_type=std_logic lab=wlin1}
@@ -156,113 +156,129 @@ C {ipin.sym} 4650 -400 0 0 {name=p45 lab=din13}
 C {ipin.sym} 4760 -400 0 0 {name=p46 lab=din14}
 C {ipin.sym} 4870 -400 0 0 {name=p47 lab=din15}
 C {ipin.sym} 4980 -400 0 0 {name=p48 lab=pchb}
+C {ipin.sym} 5090 -400 0 0 {name=p49 lab=wa0}
+C {ipin.sym} 5200 -400 0 0 {name=p50 lab=wa1}
+C {ipin.sym} 5310 -400 0 0 {name=p51 lab=wa2}
+C {ipin.sym} 5420 -400 0 0 {name=p52 lab=wa3}
+C {ipin.sym} 5530 -400 0 0 {name=p53 lab=wa4}
+C {ipin.sym} 5640 -400 0 0 {name=p54 lab=wa5}
+C {ipin.sym} 5750 -400 0 0 {name=p55 lab=wa6}
+C {ipin.sym} 5860 -400 0 0 {name=p56 lab=wa7}
+C {ipin.sym} 5970 -400 0 0 {name=p57 lab=wa8}
+C {ipin.sym} 6080 -400 0 0 {name=p58 lab=wa9}
+C {ipin.sym} 6190 -400 0 0 {name=p59 lab=wa10}
+C {ipin.sym} 6300 -400 0 0 {name=p60 lab=wa11}
+C {ipin.sym} 6410 -400 0 0 {name=p61 lab=wa12}
+C {ipin.sym} 6520 -400 0 0 {name=p62 lab=wa13}
+C {ipin.sym} 6630 -400 0 0 {name=p63 lab=wa14}
+C {ipin.sym} 6740 -400 0 0 {name=p64 lab=wa15}
 C {cells/assist/vgndassist.sym} 900 0 0 0 {name=xva0}
-C {lab_pin.sym} 880 20 0 0 {name=l102 sig_type=std_logic lab=we0}
+C {lab_pin.sym} 880 20 0 0 {name=l102 sig_type=std_logic lab=wa0}
 C {lab_pin.sym} 1040 20 2 0 {name=l103 sig_type=std_logic lab=vgnd0}
 C {lab_pin.sym} 1040 40 2 0 {name=l104 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 60 2 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 80 2 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 100 2 0 {name=l107 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 200 0 0 {name=xva1}
-C {lab_pin.sym} 880 220 0 0 {name=l108 sig_type=std_logic lab=we1}
+C {lab_pin.sym} 880 220 0 0 {name=l108 sig_type=std_logic lab=wa1}
 C {lab_pin.sym} 1040 220 2 0 {name=l109 sig_type=std_logic lab=vgnd1}
 C {lab_pin.sym} 1040 240 2 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 260 2 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 280 2 0 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 300 2 0 {name=l113 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 400 0 0 {name=xva2}
-C {lab_pin.sym} 880 420 0 0 {name=l114 sig_type=std_logic lab=we2}
+C {lab_pin.sym} 880 420 0 0 {name=l114 sig_type=std_logic lab=wa2}
 C {lab_pin.sym} 1040 420 2 0 {name=l115 sig_type=std_logic lab=vgnd2}
 C {lab_pin.sym} 1040 440 2 0 {name=l116 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 460 2 0 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 480 2 0 {name=l118 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 500 2 0 {name=l119 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 600 0 0 {name=xva3}
-C {lab_pin.sym} 880 620 0 0 {name=l120 sig_type=std_logic lab=we3}
+C {lab_pin.sym} 880 620 0 0 {name=l120 sig_type=std_logic lab=wa3}
 C {lab_pin.sym} 1040 620 2 0 {name=l121 sig_type=std_logic lab=vgnd3}
 C {lab_pin.sym} 1040 640 2 0 {name=l122 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 660 2 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 680 2 0 {name=l124 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 700 2 0 {name=l125 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 800 0 0 {name=xva4}
-C {lab_pin.sym} 880 820 0 0 {name=l126 sig_type=std_logic lab=we4}
+C {lab_pin.sym} 880 820 0 0 {name=l126 sig_type=std_logic lab=wa4}
 C {lab_pin.sym} 1040 820 2 0 {name=l127 sig_type=std_logic lab=vgnd4}
 C {lab_pin.sym} 1040 840 2 0 {name=l128 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 860 2 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 880 2 0 {name=l130 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 900 2 0 {name=l131 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 1000 0 0 {name=xva5}
-C {lab_pin.sym} 880 1020 0 0 {name=l132 sig_type=std_logic lab=we5}
+C {lab_pin.sym} 880 1020 0 0 {name=l132 sig_type=std_logic lab=wa5}
 C {lab_pin.sym} 1040 1020 2 0 {name=l133 sig_type=std_logic lab=vgnd5}
 C {lab_pin.sym} 1040 1040 2 0 {name=l134 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1060 2 0 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 1080 2 0 {name=l136 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1100 2 0 {name=l137 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 1200 0 0 {name=xva6}
-C {lab_pin.sym} 880 1220 0 0 {name=l138 sig_type=std_logic lab=we6}
+C {lab_pin.sym} 880 1220 0 0 {name=l138 sig_type=std_logic lab=wa6}
 C {lab_pin.sym} 1040 1220 2 0 {name=l139 sig_type=std_logic lab=vgnd6}
 C {lab_pin.sym} 1040 1240 2 0 {name=l140 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1260 2 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 1280 2 0 {name=l142 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1300 2 0 {name=l143 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 1400 0 0 {name=xva7}
-C {lab_pin.sym} 880 1420 0 0 {name=l144 sig_type=std_logic lab=we7}
+C {lab_pin.sym} 880 1420 0 0 {name=l144 sig_type=std_logic lab=wa7}
 C {lab_pin.sym} 1040 1420 2 0 {name=l145 sig_type=std_logic lab=vgnd7}
 C {lab_pin.sym} 1040 1440 2 0 {name=l146 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1460 2 0 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 1480 2 0 {name=l148 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1500 2 0 {name=l149 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 1600 0 0 {name=xva8}
-C {lab_pin.sym} 880 1620 0 0 {name=l150 sig_type=std_logic lab=we8}
+C {lab_pin.sym} 880 1620 0 0 {name=l150 sig_type=std_logic lab=wa8}
 C {lab_pin.sym} 1040 1620 2 0 {name=l151 sig_type=std_logic lab=vgnd8}
 C {lab_pin.sym} 1040 1640 2 0 {name=l152 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1660 2 0 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 1680 2 0 {name=l154 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1700 2 0 {name=l155 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 1800 0 0 {name=xva9}
-C {lab_pin.sym} 880 1820 0 0 {name=l156 sig_type=std_logic lab=we9}
+C {lab_pin.sym} 880 1820 0 0 {name=l156 sig_type=std_logic lab=wa9}
 C {lab_pin.sym} 1040 1820 2 0 {name=l157 sig_type=std_logic lab=vgnd9}
 C {lab_pin.sym} 1040 1840 2 0 {name=l158 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1860 2 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 1880 2 0 {name=l160 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 1900 2 0 {name=l161 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 2000 0 0 {name=xva10}
-C {lab_pin.sym} 880 2020 0 0 {name=l162 sig_type=std_logic lab=we10}
+C {lab_pin.sym} 880 2020 0 0 {name=l162 sig_type=std_logic lab=wa10}
 C {lab_pin.sym} 1040 2020 2 0 {name=l163 sig_type=std_logic lab=vgnd10}
 C {lab_pin.sym} 1040 2040 2 0 {name=l164 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2060 2 0 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 2080 2 0 {name=l166 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2100 2 0 {name=l167 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 2200 0 0 {name=xva11}
-C {lab_pin.sym} 880 2220 0 0 {name=l168 sig_type=std_logic lab=we11}
+C {lab_pin.sym} 880 2220 0 0 {name=l168 sig_type=std_logic lab=wa11}
 C {lab_pin.sym} 1040 2220 2 0 {name=l169 sig_type=std_logic lab=vgnd11}
 C {lab_pin.sym} 1040 2240 2 0 {name=l170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2260 2 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 2280 2 0 {name=l172 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2300 2 0 {name=l173 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 2400 0 0 {name=xva12}
-C {lab_pin.sym} 880 2420 0 0 {name=l174 sig_type=std_logic lab=we12}
+C {lab_pin.sym} 880 2420 0 0 {name=l174 sig_type=std_logic lab=wa12}
 C {lab_pin.sym} 1040 2420 2 0 {name=l175 sig_type=std_logic lab=vgnd12}
 C {lab_pin.sym} 1040 2440 2 0 {name=l176 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2460 2 0 {name=l177 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 2480 2 0 {name=l178 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2500 2 0 {name=l179 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 2600 0 0 {name=xva13}
-C {lab_pin.sym} 880 2620 0 0 {name=l180 sig_type=std_logic lab=we13}
+C {lab_pin.sym} 880 2620 0 0 {name=l180 sig_type=std_logic lab=wa13}
 C {lab_pin.sym} 1040 2620 2 0 {name=l181 sig_type=std_logic lab=vgnd13}
 C {lab_pin.sym} 1040 2640 2 0 {name=l182 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2660 2 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 2680 2 0 {name=l184 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2700 2 0 {name=l185 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 2800 0 0 {name=xva14}
-C {lab_pin.sym} 880 2820 0 0 {name=l186 sig_type=std_logic lab=we14}
+C {lab_pin.sym} 880 2820 0 0 {name=l186 sig_type=std_logic lab=wa14}
 C {lab_pin.sym} 1040 2820 2 0 {name=l187 sig_type=std_logic lab=vgnd14}
 C {lab_pin.sym} 1040 2840 2 0 {name=l188 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2860 2 0 {name=l189 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 2880 2 0 {name=l190 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2900 2 0 {name=l191 sig_type=std_logic lab=vsub}
 C {cells/assist/vgndassist.sym} 900 3000 0 0 {name=xva15}
-C {lab_pin.sym} 880 3020 0 0 {name=l192 sig_type=std_logic lab=we15}
+C {lab_pin.sym} 880 3020 0 0 {name=l192 sig_type=std_logic lab=wa15}
 C {lab_pin.sym} 1040 3020 2 0 {name=l193 sig_type=std_logic lab=vgnd15}
 C {lab_pin.sym} 1040 3040 2 0 {name=l194 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 3060 2 0 {name=l195 sig_type=std_logic lab=vss}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Transient write with the drawn raised-VGND assist: tran_write with the 16 cells on the column VGND of vgndassist, WA pulsed with the write enable} 0 -80 0 0 0.4 0.4 {}
+T {Transient write with the drawn raised-VGND assist: tran_write with the 16 cells on the column VGND of vgndassist, WA rising at the end of the precharge, falling with the write enable} 0 -80 0 0 0.4 0.4 {}
 C {cells/sram6t/sram6t.sym} 400 200 0 0 {name=x1}
 C {lab_pin.sym} 320 140 0 0 {name=l1 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 480 140 2 0 {name=l2 sig_type=std_logic lab=blb}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 0 630 1 0 {name=l147 sig_type=std_logic lab=0}
 C {vsource.sym} 120 600 0 0 {name=VWE value="dc 0 pulse(0 'vdd' 'tpre+5e-11' 'tr' 'tr' 'tw+2e-10' 1)" savecurrent=false}
 C {lab_pin.sym} 120 570 3 0 {name=l148 sig_type=std_logic lab=we}
 C {lab_pin.sym} 120 630 1 0 {name=l149 sig_type=std_logic lab=0}
-C {vsource.sym} 240 600 0 0 {name=VWA value="dc 0 pulse(0 'vdd' 'tpre+5e-11' 'tr' 'tr' 'tw+2e-10' 1)" savecurrent=false}
+C {vsource.sym} 240 600 0 0 {name=VWA value="dc 0 pulse(0 'vdd' 'tpre' 'tr' 'tr' 'tw+2.5e-10' 1)" savecurrent=false}
 C {lab_pin.sym} 240 570 3 0 {name=l150 sig_type=std_logic lab=wa}
 C {lab_pin.sym} 240 630 1 0 {name=l151 sig_type=std_logic lab=0}
 C {vsource.sym} 360 600 0 0 {name=VWLIN value="dc 0 pulse(0 'vdd' 'tpre+1e-10' 'tr' 'tr' 'tw' 1)" savecurrent=false}

@@ -75,10 +75,10 @@ def test_benches_run(runs):
 def test_drawn_block_raises_vgnd_before_the_word_line(runs):
     df, _ = runs
     r = df.loc["tran_write_assist"]
-    assert r.vgnd_wlr_rel >= 0.10 and r.vgnd_end >= 0.12      # the spec row's limit
+    assert r.vgnd_wlr >= 0.12 and r.vgnd_end >= 0.12          # the spec row's limit (0.18 V measured)
     assert r.vgnd_max <= 0.30
     assert abs(r.vgnd_wlr_off) < 0.01                         # WA low: the footer holds VGND
-    assert r.wa_lead > 50e-12                                 # WA leads the word line
+    assert r.wa_lead > 120e-12                                # WA (end of precharge) leads the word line
     assert r.tw_written == 1 and r.tw_written_off == 1
     assert r.tw_time_to_flip < r.tw_time_to_flip_off          # the assist speeds the write
     assert r.tw_margin > r.tw_margin_off
@@ -91,7 +91,7 @@ def test_disconnected_enable_fails_the_spec(runs):
     good = df.loc[["tran_write_assist"]].reset_index()
     bad = df.loc[["t_tran_write_assist_wa_open"]].reset_index().assign(bench="tran_write_assist")
     assert evaluate_spec(good, spec).result.iloc[0] == "PASS"
-    assert df.loc["t_tran_write_assist_wa_open"].vgnd_wlr_rel < 0.02
+    assert df.loc["t_tran_write_assist_wa_open"].vgnd_wlr < 0.02
     assert evaluate_spec(bad, spec).result.iloc[0] == "FAIL"
 
 

@@ -58,3 +58,30 @@ def test_vmin_gain_from_paired_margins():
     assert float(r["write"].split()[0]) == pytest.approx(0.4 + need / 10, abs=1e-3)
     assert r["write Vmin gain"] == "50 mV"
     assert r["hold"].startswith("<=")
+
+
+def test_array_assist_enable_rises_at_the_end_of_the_precharge():
+    """The array's assist pattern bench: WA of a column is a stimulus of its own (not WE),
+    high in the cycles that write the column, from the end of the precharge (0.3 T: when
+    PCHB rises) until WE falls (0.7 T); no WA source without the assist."""
+    from bitcellmargins import pattern as P
+    ops = P.reduced()["reduced"]             # w r0 ALL, w r1 ALL, w r2 ALL, w r1 mask 0x00FF, 3 reads
+    plain = P.stimulus(ops, 1.2)
+    lines = P.stimulus(ops, 1.2, assist=True)
+    assert not any(ln.startswith("VWA") for ln in plain) and len(lines) == len(plain) + P.N
+
+    def edges(name):
+        ln = next(x for x in lines if x.startswith(name + " "))
+        pts = ln[ln.index("pwl(") + 4:-1].replace("'vdd'", "1.2").split()
+        t, v = np.array(pts[0::2], float), np.array(pts[1::2], float)
+        rise = t[1:][(v[1:] > 0.6) & (v[:-1] < 0.6)]
+        fall = t[1:][(v[1:] < 0.6) & (v[:-1] > 0.6)]
+        return rise, fall
+    pch_rise, _ = edges("VPCHB")
+    wa0, wa0f = edges("VWA0")
+    we0, we0f = edges("VWE0")
+    assert len(wa0) == 4 and len(edges("VWA15")[0]) == 3          # column 15 is not in the 0x00FF write
+    for k, r in enumerate(wa0):
+        assert r == pytest.approx(pch_rise[k], abs=1e-12)        # the same edge as the precharge's end
+        assert we0[k] - r == pytest.approx(0.03 * P.T, abs=1e-12)  # 30 ps before the write enable
+    assert np.allclose(wa0f, we0f)

@@ -22,9 +22,9 @@ the true ground ``vss``).  Unaccessed cells have their word line on ``vss``.
 * blsweep_wm_assist (DC, no forcing): x1 itself sits on vgnd with 15
   unaccessed cells; the whole current of the write goes through the block.
 * tran_write_assist: tran_write (drawn write driver, precharge and word-line
-  driver on the quiet rails) with the 16 cells on vgnd, the block's WA pulsed
-  with the write enable (WE: tpre + 50 ps, the word-line driver input at
-  tpre + 100 ps), and the VGND wire capacitance CVG.
+  driver on the quiet rails) with the 16 cells on vgnd, the block's WA rising
+  at the end of the precharge (tpre; WE at tpre + 50 ps, the word-line driver
+  input at tpre + 100 ps) and falling with WE, and the VGND wire capacitance CVG.
 * read_pchn (transient): the bit lines, left at 0 / VDD by a write, are
   precharged for the array's 300 ps (0 .. tpre) either by the drawn NMOS
   precharge pchn (PCH high: VDD - VT) or by the PMOS precharge of colperiph
@@ -174,7 +174,7 @@ def drawn_column(s, cell_vss, we, din, more=None):
 
 def tran_write_assist():
     s = Sch("Transient write with the drawn raised-VGND assist: tran_write with the 16 cells on the column "
-            "VGND of vgndassist, WA pulsed with the write enable")
+            "VGND of vgndassist, WA rising at the end of the precharge, falling with the write enable")
     drawn_column(s, "vgnd", we="we", din="din")
     s.inst("cells/assist/vgndassist.sym", "xva", 900, 200,
            {"WA": "wa", "VGND": "vgnd", "VDD": "vdd", "VSS": "vss", "VNW": "vdd", "VSUB": "vsub"}, AP)
@@ -183,7 +183,7 @@ def tran_write_assist():
                     ("VSUB", "vsub", "0"), ("VDIN", "din", "0"),
                     ("VPCHB", "pchb", "dc 0 pulse(0 'vdd' 'tpre' 'tr' 'tr' 'tw+4e-10' 1)"),
                     ("VWE", "we", "dc 0 pulse(0 'vdd' 'tpre+5e-11' 'tr' 'tr' 'tw+2e-10' 1)"),
-                    ("VWA", "wa", "dc 0 pulse(0 'vdd' 'tpre+5e-11' 'tr' 'tr' 'tw+2e-10' 1)"),
+                    ("VWA", "wa", "dc 0 pulse(0 'vdd' 'tpre' 'tr' 'tr' 'tw+2.5e-10' 1)"),
                     ("VWLIN", "wlin", "dc 0 pulse(0 'vdd' 'tpre+1e-10' 'tr' 'tr' 'tw' 1)")])
     two(s, "vsource", "VQ", x, 600, "nq", "0", "0")
     s.L.append(f"C {{res.sym}} {x + 60} 400 0 0 {{name=RQ value=1e15 m=1}}")

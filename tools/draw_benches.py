@@ -164,19 +164,20 @@ def array_pattern(assist=False):
     net = {p: p.lower() for p in left + right}
     net.update(VDD="vdd", VNW="vdd", VSS="vss", VSUB="vsub",
                **{f"VGND{c}": (f"vgnd{c}" if assist else "vss") for c in range(n)})
-    s = Sch("Pattern bench: 16x16 array" + (" with the raised-VGND write assist on every column (WA = WE)"
+    s = Sch("Pattern bench: 16x16 array" + (" with the raised-VGND write assist on every column (WA from its own stimulus: end of precharge)"
                                             if assist else "")
             + "; stimulus PWL sources appended per pattern by bitcellmargins.pattern")
     s.inst("cells/array16x16/array16x16.sym", "xarr", 400, 0, net, pos)
     # the stimulus nets are the bench's inputs (the PWL sources come with the pattern):
     # ipin marks them driven, as the array's input pins require
-    s.ports([(net[p], "ipin") for p in left], x=-300, y=-400)
+    s.ports([(net[p], "ipin") for p in left] + ([(f"wa{c}", "ipin") for c in range(n)] if assist else []),
+            x=-300, y=-400)
     if assist:
         ap = {"WA": (-20, 20, "L"), "VGND": (140, 20, "R"), "VDD": (140, 40, "R"), "VSS": (140, 60, "R"),
               "VNW": (140, 80, "R"), "VSUB": (140, 100, "R")}
         for c in range(n):
             s.inst("cells/assist/vgndassist.sym", f"xva{c}", 900, 200 * c,
-                   {"WA": f"we{c}", "VGND": f"vgnd{c}", "VDD": "vdd", "VSS": "vss", "VNW": "vdd", "VSUB": "vsub"}, ap)
+                   {"WA": f"wa{c}", "VGND": f"vgnd{c}", "VDD": "vdd", "VSS": "vss", "VNW": "vdd", "VSUB": "vsub"}, ap)
     x = -300
     for inst, nt, val in [("VDD", "vdd", "'vdd'"), ("VGND", "vss", "'vgnd'"), ("VSUB", "vsub", "0")]:
         s.L.append(f"C {{vsource.sym}} {x} 600 0 0 {{name={inst} value=\"{val}\" savecurrent=false}}")

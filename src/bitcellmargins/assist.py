@@ -59,6 +59,34 @@ def vgnd_tradeoff(df):
     return t, pd.DataFrame(out)
 
 
+def _level_vs_meeting(t, meet, levels):
+    """Per corner: the drawn block's DC level at the sweep's temperature against the
+    meeting point of the write and retention mu/sigma curves (ideal VGND sweep), with
+    both mu/sigma interpolated at the block's level."""
+    above, below = [], []
+    for r in meet.itertuples():
+        lv = levels[(levels.corner == r.corner) & (levels.temp == r.temp)]
+        g = t[(t.corner == r.corner) & (t.temp == r.temp) & (t.vdd == r.vdd)].sort_values("vgnd")
+        if lv.empty or g.empty:
+            continue
+        v = float(lv.vgnd_dc.iloc[0])
+        w = float(np.interp(v, g.vgnd, g.mu_over_sigma_w))
+        h = float(np.interp(v, g.vgnd, g.mu_over_sigma_h))
+        txt = (f"{r.corner} {r.temp:g} C: level {v * 1e3:.0f} mV, meeting point "
+               + ("none below 500 mV" if not np.isfinite(r.vgnd_meet) else f"{r.vgnd_meet * 1e3:.0f} mV")
+               + f", write / retention mu/sigma there {w:.1f} / {h:.1f}")
+        (above if np.isfinite(r.vgnd_meet) and v >= r.vgnd_meet else below).append(txt)
+    out = []
+    if below:
+        out.append("Below the meeting point (the assist buys write sigma while the retention sigma of the "
+                   "unaccessed cells stays above it): " + "; ".join(below) + ".")
+    if above:
+        out.append("At or above the meeting point (the retention sigma of the unaccessed cells is below the "
+                   "write sigma there, both far above the 6.1 sigma requirement; the curves come from 40 MC "
+                   "samples per point): " + "; ".join(above) + ".")
+    return " ".join(out)
+
+
 def plot_tradeoff(t, outdir):
     plt = pyplot()
     sets = sorted(t.set.unique())
@@ -371,9 +399,11 @@ def write_assist_datasheet(results, out_md, levels_dir, spec="cells/assist/spec.
           "(reports/). Cost: a static current while WA is high (table below).", "",
           "Bench `tran_write_assist_pex` (bitcellmargins.assistbench): the transient write of `tran_write` (drawn "
           "write driver, precharge and word-line driver, 16-cell column) with the cells on the column ground of the "
-          f"extracted block and 8 fF of VGND wire; WA rises with the write enable, {50:.0f} ps after the end of the "
-          "precharge and 50 ps before the word-line driver's input ('WA lead': from WA to the word line at VDD/2 "
-          "at the cell). The window is the array's 300 ps. The write margin is the handbook's (trip voltage minus "
+          f"extracted block and 8 fF of VGND wire; WA rises at the end of the precharge "
+          f"({TRAN_ASSIST['lead'] * 1e12:.0f} ps after it), 50 ps before the write enable and 100 ps before the "
+          "word-line driver's input, and falls with the write enable ('WA lead': from WA to the word line at VDD/2 "
+          "at the cell). The first timing (WA with the write enable, 50 ps later) left VGND at 110 mV at the word-line "
+          "rise at sf -40 C 1.08 V, below the 0.12 V row; the enable timing is the fix. The window is the array's 300 ps. The write margin is the handbook's (trip voltage minus "
           "the bit line at the window end), with the trip point taken with WA in the state of the run.", "",
           _md_table(vgnd_time_table(df)), "", f"![VGND(t)]({plot_vgnd_t(runs, df, outdir)})", "",
           "DC levels of the drawn (schematic) block, column of 16 cells as load: VGND with WA high, the current the "
@@ -417,8 +447,6 @@ def write_assist_datasheet(results, out_md, levels_dir, spec="cells/assist/spec.
     vg = df[df.set == "vgnd"]
     if not vg.empty:
         t, meet = vgnd_tradeoff(df)
-        hi = float(lv.vgnd_dc.max())
-        lo = float(np.nanmin(meet.vgnd_meet)) if np.isfinite(meet.vgnd_meet).any() else float("nan")
         L += ["## Design sweep: the level (ideal VGND source, IBM criterion)", "",
               "Only to choose the level, not an assist figure: write sigma (WNM, accessed cell) and retention "
               "sigma (hold SNM of an unaccessed cell) against an ideal column ground; the IBM seed raises VGND "
@@ -428,10 +456,7 @@ def write_assist_datasheet(results, out_md, levels_dir, spec="cells/assist/spec.
                                     write_ms_at_0=meet.write_ms_at_0.map("{:.1f}".format),
                                     hold_ms_at_0=meet.hold_ms_at_0.map("{:.1f}".format))), "",
               f"![VGND trade-off]({plot_tradeoff(t, outdir)})", "",
-              (f"The drawn block's highest level, {hi * 1e3:.0f} mV (DC, any corner and temperature), sits below "
-               f"the lowest meeting point ({lo * 1e3:.0f} mV): it buys write sigma while the retention sigma of the "
-               "unaccessed cells stays above the write sigma." if np.isfinite(lo) and hi < lo else
-               f"The drawn block's highest level is {hi * 1e3:.0f} mV; lowest meeting point {lo * 1e3:.0f} mV."), ""]
+              _level_vs_meeting(t, meet, lv), ""]
     # ---- precharge
     cv = vbl_curves(df)
     if not cv.empty:
@@ -451,8 +476,6 @@ def write_assist_datasheet(results, out_md, levels_dir, spec="cells/assist/spec.
     # ---- spec
     if Path(spec).exists():
         sp = yaml.safe_load(Path(spec).read_text())
-        if "vgnd_wlr" in df:   # rows of runs parsed before the metric existed
-            df = df.assign(vgnd_wlr_rel=df.vgnd_wlr / df.vdd)
         ev = evaluate_spec(df, sp)
         briefs = {s["name"]: s.get("brief", "") for s in sp["specs"]}
         ev.insert(3, "brief", ev.name.map(briefs))

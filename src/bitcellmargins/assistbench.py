@@ -17,8 +17,8 @@ suffix), so each row pairs the same mismatch sample with and without assist.
 * ``blsweep_wm_assist``: BL-sweep write margin with the cell itself on the
   block's VGND (no forcing), ``vgnd_bls``: VGND at the sweep start (read bias).
 * ``tran_write_assist``: the transient write of ``tran_write`` with the
-  column on the block; WA rises with the write enable, ``TRAN_ASSIST['lead']``
-  after the end of the precharge.  ``vgnd_wlr`` / ``vgnd_end``: V(VGND) when the
+  column on the block; WA rises at the end of the precharge (``TRAN_ASSIST['lead']``
+  after it, 0), 50 ps before the write enable.  ``vgnd_wlr`` / ``vgnd_end``: V(VGND) when the
   cell's word line crosses VDD/2 rising / falling (the write window of the
   array, 300 ps), ``wa_lead``: from WA to the word line at VDD/2.  The margin
   (handbook) uses the trip voltage of the same sample with the assist in the
@@ -50,9 +50,10 @@ from .benches import (BENCH_DIR, BENCHES, BL_MIN, ROOT, STATES, TRAN, Bench, Sam
 # extracted blocks (make pex-assist); BCM_ASSIST_PEX overrides the folder
 PEX_DIR = Path(os.environ.get("BCM_ASSIST_PEX", ROOT / "build/assist/pex"))
 EXTRACTED = {"vgndassist": PEX_DIR / "vgndassist_extracted.spice", "pchn": PEX_DIR / "pchn_extracted.spice"}
-# WA timing of the transient: WA rises with the write enable (tpre + lead),
-# the word-line driver input at tpre + 100 ps (TRAN); WA falls with WE
-TRAN_ASSIST = {"lead": 50e-12, "wa_width": TRAN["tw"] + 2e-10}
+# WA timing of the transient: WA rises at the end of the precharge (tpre + lead,
+# lead 0; the write enable follows 50 ps later, the word-line driver input at
+# tpre + 100 ps); WA stays high for the window and 200 ps more
+TRAN_ASSIST = {"lead": 0.0, "wa_width": TRAN["tw"] + 2.5e-10}   # falls with the write enable
 # read after precharge: the array's precharge (0.3 T of its 1 ns cycle), word
 # line from tpre + 50 ps for tw (pattern.py: precharge 0..0.3 T, WL 0.35..0.65 T)
 READ_PCH = {"tpre": 0.3e-9, "tw": 0.3e-9}
@@ -201,7 +202,6 @@ def _tran_metrics(d, seed, vdd, tag):
            "tw_time_to_flip": float(flip[0]) - t_r if len(flip) and np.isfinite(t_r) else np.nan,
            "tw_written": float(q[-1] < qb[-1]),
            "vgnd_wlr": float(np.interp(t_r, t, vg)) if np.isfinite(t_r) else np.nan,
-           "vgnd_wlr_rel": float(np.interp(t_r, t, vg)) / vdd if np.isfinite(t_r) else np.nan,
            "vgnd_end": float(np.interp(t_f, t, vg)), "vgnd_min": float(vg[win].min()),
            "vgnd_max": float(vg[win].max()), "wa_lead": t_r - ta if np.isfinite(t_r) else np.nan}
     return met, {"t": t, "bl": bl, "wl": wl, "q": q, "qb": qb, "vgnd": vg, "wa": wa}
@@ -269,7 +269,7 @@ def _benches():
                 {k: "min" for k in ("blsweep_wm", "blsweep_wm_off")} | {"vgnd_bls": "max", "vgnd_bls_off": "max"},
                 block=blk, sch_name="blsweep_wm_assist"),
             _mk(f"tran_write_assist{sfx}", "tran_write_assist", parse_tran_assist,
-                "Transient write with the drawn raised-VGND block, WA with the write enable" + view,
+                "Transient write with the drawn raised-VGND block, WA from the end of the precharge" + view,
                 block=blk, sch_name="tran_write_assist", params=tran_params),
         ]
     # the CI gate's short form: the schematic block, WA high only

@@ -87,7 +87,7 @@ def _main(argv=None):
     pt.add_argument("--vdd", nargs="+", type=float, default=[1.2])
     pt.add_argument("--array-netlist", default=None, help="SPICE file with .subckt array16x16 (extracted)")
     pt.add_argument("--label", default="schematic")
-    pt.add_argument("--assist", action="store_true", help="raised-VGND write assist on every column (WA = WE)")
+    pt.add_argument("--assist", action="store_true", help="raised-VGND write assist on every column (WA of the written columns from the end of the precharge to the end of WE)")
     pt.add_argument("--out", default="build/array16x16")
     pt.add_argument("--workers", type=positive_workers, default=None)
     pt.add_argument("--timeout", type=float, default=3600, help="seconds per pattern run")

@@ -4,9 +4,10 @@ A pattern is a list of word operations on rows: ("w", row, data, mask) writes
 the 16-bit ``data`` into the columns whose bit is set in ``mask`` (column
 write enables), ("r", row, expected) reads the row.  Every cycle of T ns:
 precharge/equalise (PCHB low) 0..0.3 T, word line 0.35..0.65 T, write enables
-0.33..0.70 T for a write.  A read is judged from the bit-line differential
-v(BLc) - v(BLBc) at 0.66 T against the sense threshold (a stored 1 keeps BL
-high and discharges BLB).  A pattern passes when every read returns the
+0.33..0.70 T for a write; with the raised-VGND assist, the written columns'
+assist enables WA 0.30..0.70 T (rising at the end of the precharge).  A read is
+judged from the bit-line differential v(BLc) - v(BLBc) at 0.66 T against the
+sense threshold (a stored 1 keeps BL high and discharges BLB).  A pattern passes when every read returns the
 expected word; the final read-back of every row also catches disturbed
 half-selected cells (same word line, column not written; same column, word
 line off).
@@ -98,7 +99,11 @@ def _level(name, node, values, vdd):
     return f"{name} {node} 0 pwl({body.replace(' vdd', ' ' + chr(39) + 'vdd' + chr(39))})"
 
 
-def stimulus(ops, vdd, rows=N, cols=N):
+def stimulus(ops, vdd, rows=N, cols=N, assist=False):
+    """PWL sources of a pattern; ``assist``: also the assist enables WA of the
+    raised-VGND blocks (array_pattern_assist), high in the columns written in a
+    cycle from the end of the precharge (0.3 T, 100 ps before the word-line
+    driver's input at T = 1 ns) until the write enable falls (0.7 T)."""
     n = len(ops)
     lines = []
     # PCHB: precharge on (low) during 0..0.3T of every cycle, high otherwise
@@ -114,6 +119,8 @@ def stimulus(ops, vdd, rows=N, cols=N):
     for c in range(cols):
         we = [op[0] == "w" and bool(op[3] >> c & 1) for op in ops]
         lines.append(_pwl(f"VWE{c}", f"we{c}", we, vdd, 0.33, 0.70))
+        if assist:
+            lines.append(_pwl(f"VWA{c}", f"wa{c}", we, vdd, 0.30, 0.70))
         din = [int(op[0] == "w" and bool(op[2] >> c & 1)) for op in ops]
         lines.append(_level(f"VDIN{c}", f"din{c}", din, vdd))
     return lines
@@ -152,7 +159,8 @@ class PatternResult:
 def array_netlist(workdir, array_netlist_file=None, assist=False):
     """The pattern bench netlist; with ``array_netlist_file`` (e.g. extracted) the
     array and its sub-blocks are replaced by that file's subcircuits; ``assist``:
-    the bench with the raised-VGND write assist block on every column (WA = WE)."""
+    the bench with the raised-VGND write assist block on every column (its enables WA
+    driven by the stimulus, stimulus(assist=True))."""
     text = xschem_netlist(BENCH_DIR / ("array_pattern_assist.sch" if assist else "array_pattern.sch"),
                           workdir).read_text()
     text = re.sub(r"^\*\*(\.subckt|\.ends)", r"*\1", text, flags=re.M)
@@ -223,7 +231,8 @@ def run_pattern(name, ops, corner, temp, vdd, workdir, body, view="schematic", t
     tstop = len(ops) * T
     deck.write_text("\n".join([f"* pattern {name} {corner} {temp}C {vdd}V ({view})",
                                f".lib cornerMOSlv.lib mos_{corner}", f".temp {temp:g}",
-                               f".param vdd={vdd:g} vgnd=0", body, *stimulus(ops, vdd, rows, cols),
+                               f".param vdd={vdd:g} vgnd=0", body,
+                               *stimulus(ops, vdd, rows, cols, assist=view.endswith("+assist")),
                                ".control", "set noaskquit", f"tran {TSTEP:g} {tstop:.5g}", *measures(ops, vdd, cols),
                                f"wrdata {tag}.wave dv0 dv1 v(xarr.wl0) v(xarr.wl1) v(pchb)",
                                "quit", ".endc", ".end", ""]))
@@ -304,7 +313,7 @@ def write_array_datasheet(pattern_csvs, signoff_results, out_md, area_report=Non
         L += ["## Area", "", *[f"- {a}" for a in area[:3]], ""]
     L += ["## Write-and-read patterns", "",
           f"Cycle {T * 1e9:g} ns: precharge/equalise 0-0.3 T, word line 0.35-0.65 T, column write enables "
-          f"0.33-0.70 T; a read is judged from v(BL) - v(BLB) at 0.66 T against the sense threshold "
+          f"0.33-0.70 T (with the assist, its enables WA 0.30-0.70 T on the written columns); a read is judged from v(BL) - v(BLB) at 0.66 T against the sense threshold "
           f"{SENSE * 1e3:.0f} mV. Read time: word line (50 %) to |dV| = {SENSE * 1e3:.0f} mV on column 0, worst read. "
           "half_select writes 1s into the even columns of row 5 only (WE of the odd columns low) after all-0, then "
           "reads every row: the half-selected cells on the same word line and on the same columns keep their data.", ""]
