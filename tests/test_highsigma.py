@@ -131,3 +131,22 @@ def test_explicit_variables_in_ngspice(tmp_path):
     assert abs(v[0, 2] - met["vread0_l"]) < 1e-6
     assert v[1, 2] > v[0, 2] + 0.005          # weaker pull-down: higher read-0 level at Q
     assert v[1, 1] < v[0, 1]                  # and a smaller Q=0 lobe
+
+
+@pytest.mark.parametrize("beta", [3.0, 8.7])
+def test_limit_radius_on_a_quantised_margin(beta):
+    """The radius of the limit state along a direction, on a margin quantised as the
+    bisected dynamic read margin is (10 mV steps): within the quantisation of the
+    exact crossing, from a start 30 % short of it (HL-RF on finite differences)."""
+    a, _ = _dirs(3)
+    slope = 0.1                                   # V per sigma along a
+
+    def g(z):
+        m = slope * (beta - z @ a)
+        return np.column_stack([np.floor(m / 0.01) * 0.01, np.full(len(z), np.nan)])
+    r, n, table = hs.limit_radius(g, a, 0.0, 0, 0.7 * beta)
+    assert abs(r - beta) <= 0.01 / slope + 0.01 * beta
+    assert n <= 7 + 6 * 3
+    # a start past the crossing brackets it from the other side
+    r2, _, _ = hs.limit_radius(g, a, 0.0, 0, 1.8 * beta)
+    assert abs(r2 - beta) <= 0.01 / slope + 0.01 * beta

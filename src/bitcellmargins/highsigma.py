@@ -353,6 +353,49 @@ def mpfp(g, dim, threshold, comp, u0=None, fd=0.25, iters=4, tol=0.02, nominal=N
     return u, spent
 
 
+def limit_radius(g, d, threshold, comp, r0, factors=(0.7, 0.85, 1.0, 1.15, 1.3, 1.6, 2.0), points=3,
+                 tol=0.01, max_rounds=6):
+    """Radius r at which g(r d) crosses ``threshold`` along the unit direction ``d``
+    (the limit state on the FORM direction, where a finite-difference HL-RF on a
+    quantised margin stops short of it).  One batch at r0 x ``factors`` brackets
+    the crossing; each further round evaluates ``points`` radii inside the
+    bracket, until its width is below ``tol`` x r.  A non-finite value counts as
+    a failure.  Returns (r, evaluations, table of (r, g))."""
+    d = np.asarray(d, float) / max(np.linalg.norm(d), 1e-12)
+    seen = {}
+
+    def ev(rs):
+        rs = [float(r) for r in rs if float(r) not in seen]
+        if rs:
+            v = np.asarray(g(np.outer(rs, d)), float)[:, comp]
+            seen.update(zip(rs, np.nan_to_num(v, nan=threshold - 1.0)))
+
+    def bracket():
+        rs = sorted(seen)
+        ok = [r for r in rs if seen[r] >= threshold]
+        bad = [r for r in rs if seen[r] < threshold]
+        return (max([0.0] + [r for r in ok if not bad or r < min(bad)]), min(bad) if bad else None)
+
+    ev([r0 * f for f in factors])
+    lo, hi = bracket()
+    rounds = 0
+    while hi is None and rounds < max_rounds:        # no failure yet: go further out
+        ev([max(seen) * f for f in (1.3, 1.7, 2.2)])
+        lo, hi = bracket()
+        rounds += 1
+    if hi is None:
+        return float("inf"), len(seen), sorted(seen.items())
+    rounds = 0
+    while hi - lo > tol * hi and rounds < max_rounds:
+        ev(np.linspace(lo, hi, points + 2)[1:-1])
+        lo, hi = bracket()
+        rounds += 1
+    # linear interpolation of g inside the final bracket
+    glo, ghi = seen.get(lo, None), seen[hi]
+    r = hi if glo is None or glo == ghi else lo + (glo - threshold) * (hi - lo) / (glo - ghi)
+    return float(r), len(seen), sorted(seen.items())
+
+
 def mixture_log_weights(z, shifts):
     """log(phi(z) / q(z)) for the equal mixture of N(shift_j, I)."""
     a = z @ shifts.T - 0.5 * np.sum(shifts ** 2, axis=1)[None, :]

@@ -12,4 +12,4 @@ or if the row is missing while the fault is not caught).
 |---|---|---|---|---|---|
 | sram6t | fault:pullup_doubled | pull-up doubled -> spec gate FAILs WNM or the transient write | WNM ≥ 200 mV (fixed at the milestone) | PU 0.30 um (PU/PG 2.0): WNM 291.5 mV at sf -40 C 1.08 V (423.9 tt, 402.9 fs 125 C 1.08 V); transient write 573.3 mV | The drawn cell has ~410 mV WNM at the worst gate condition; doubling the pull-up costs 119 mV. WNM crosses 200 mV at PU/PG 2.63 (PU 0.394 um, ratio curve cells/sram6t/reports/ratio_curves.md); the gate catches PU >= 0.394 um, tested at 0.46 um (x1.25). Not relaxed, not re-sized to be caught. |
 | nbl | write_mu_sigma_nbl_lowvdd | write mu/sigma >= 6 | >= 7.5 | 7.44 at sf -40 C 0.9 V (mu 372 mV, sigma 50 mV, n=40; 4.3 without NBL) | The boost capacitor (PMOS W 1.0 L 0.55 um) is sized so that NBLN stays above the -0.30 V junction limit at ff -40 C 1.32 V (-0.290 V); the kick scales with VDD - Vtp, so at 0.9 V its DC-equivalent level is -78 mV. L 0.6-0.65 um (with a slower KICK pull-down) reaches 7.7-8.0 there but leaves 1-2 mV to the junction limit. The array requirement itself (6.01) is met; a VDD-independent kick (a boosted KICK swing or a level-clamped NBLN) is the fix. |
-| sram6t | dynamic_read_margin_mu_sigma | 6.1 sigma (handbook: 1 Mb, 1/1000 dies failing) | mu/sigma >= 6.1 | 3.13 at fs 125 C 1.08 V (mu 530 mV, sigma 169 mV, n = 40, PMOS precharge); 4.78 at tt 27 C 1.2 V; with the drawn NMOS precharge to VDD - VT 3.34 / 4.80 (make supply, cells/sram6t/supply.md) | The dynamic read margin (extra DC offset of the cell VDD tolerated in a 0.4 ns read with the 50 mV VGND offset on) is not Gaussian: near the limit the read is a race, the distribution is wide with a short low tail (smallest of 40 at -1.3 sigma where -2.2 is expected, Shapiro p 0.006), so mu/sigma understates the margin. Mean-shift importance sampling of P(upset) at spec amplitude, same condition: 1.5e-18 per read (95 % upper bound 3.2e-18), 8.7 sigma, but poorly converged (7 failing samples, ESS 3; cells/sram6t/reports/supply_highsigma.md). Design option tried: the NMOS precharge to VDD - VT moves mu/sigma by +0.2 only. The row stays until the rate is established with a converged estimate (more importance samples, a second failure region searched) or the read is made robust enough for the Gaussian figure. |
+| sram6t | dynamic_read_margin_mu_sigma | 6.1 sigma (handbook: 1 Mb, 1/1000 dies failing) | mu/sigma >= 6.1 | 3.13 at fs 125 C 1.08 V (mu 530 mV, sigma 169 mV, n = 40, PMOS precharge); 4.78 at tt 27 C 1.2 V; with the drawn NMOS precharge to VDD - VT 3.34 / 4.80 (make supply, cells/sram6t/supply.md) | The dynamic read margin (extra DC offset of the cell VDD tolerated in a 0.4 ns read with the 50 mV VGND offset on) is not Gaussian: near the limit the read is a race, the distribution is wide with a short low tail (smallest of 40 at -1.3 sigma where -2.2 is expected, Shapiro p 0.006), so mu/sigma understates the margin. Mean-shift importance sampling of P(upset) at spec amplitude, same condition, around the limit state on the HL-RF direction (beta 8.88): 6.5e-17 per read (95 % upper bound 1.34e-16), 8.27 sigma, but poorly converged (612 of 1200 samples failing, ESS 3, CI half-width 106 %; cells/sram6t/reports/supply_highsigma.md). Design option tried: the NMOS precharge to VDD - VT moves mu/sigma by +0.2 only. The row stays until the rate is established with a converged estimate (more importance samples, a second failure region searched) or the read is made robust enough for the Gaussian figure. |

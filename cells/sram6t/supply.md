@@ -80,7 +80,7 @@ The dynamic read margin (VCELL idea of the Berkeley seed, in a transient read) =
 
 ## High-sigma statement (importance sampling)
 
-Mean-shift importance sampling of P(upset) per read under the same stimulus at fs 125 C 1.08 V (reports/supply_highsigma.md, `tools/supply_highsigma.py`): MPFP at beta = 7.12 sigma, P(upset) = 1.51e-18 (95 % CI 0 .. 3.2e-18) = **8.71 sigma** against the 6.01 required (met; 800 importance samples, 1679 transient reads, 24 min). Convergence is poor (7 failing samples, effective sample size 3): the estimate carries a wide interval, and a mean-shift around one FORM point (found on a margin quantised to the 10 mV bisection) samples one failure region; its 95 % upper bound (3.2e-18) is still 8.6 sigma.
+Mean-shift importance sampling of P(upset) per read under the same stimulus at fs 125 C 1.08 V (reports/supply_highsigma.md, `tools/supply_highsigma.py`): MPFP at beta = 8.88 sigma, P(upset) = 6.5e-17 (95 % CI 0 .. 1.34e-16) = **8.27 sigma** against the 6.01 required (met; 1200 importance samples, 2493 transient reads, 29 min). Convergence is poor (612 failing samples, effective sample size 3): the estimate carries a wide interval, and a mean-shift around one FORM point (found on a margin quantised to the 10 mV bisection) samples one failure region; its 95 % upper bound (1.3e-16) is still 8.2 sigma.
 
 The 40-sample mu/sigma above (3.13 at fs 125 C 1.08 V) and this estimate disagree because the tolerated offset is not Gaussian: near its limit a 0.4 ns read is a race, the distribution has a short low tail (smallest sample at -1.3 sigma where -2.16 is expected), and Phi(-mu/sigma) extrapolates a tail that is not there. The spec row on mu/sigma stays as measured (NOT_MET.md).
 
