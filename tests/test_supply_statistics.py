@@ -62,3 +62,26 @@ def test_failed_samples_counted_not_averaged():
 def test_expected_min_matches_brute_force(n):
     z = np.random.default_rng(7).standard_normal((40000, n)).min(axis=1)
     assert S.expected_min_z(n) == pytest.approx(z.mean(), abs=0.02)
+
+
+def test_cell_read_rows_ignore_the_handbook_worst_case_read():
+    """The sram6t gate concatenates the cell run and the supply run; the supply
+    plan's hb_read_butterfly (every device at its read-worst corner) also reports
+    read_snm. The cell's read_snm / read_mu_sigma rows take the nominal read
+    butterfly only: 150 mV worst there, while the skewed read is at 28 mV (the
+    value the gate saw at fs 125 C 1.08 V before the rows named their bench)."""
+    from bitcellmargins.gate import evaluate
+    rng = np.random.default_rng(1)
+    base = dict(view="schematic", set="gate", corner="fs", temp=125.0, vdd=1.08, seed=1, status="ok")
+    cell = pd.DataFrame([dict(base, bench="read_butterfly", sample=0, read_snm=0.150)]
+                        + [dict(base, bench="read_butterfly", sample=k, read_snm=0.150 + 0.01 * rng.normal())
+                           for k in range(1, 41)])
+    hb = pd.DataFrame([dict(base, bench="hb_read_butterfly", sample=0, read_snm=0.028, hb_read_margin_rel=0.18)])
+    ev = evaluate([cell, hb], "cells/sram6t/spec.yaml").set_index("name")
+    assert ev.loc["read_snm", "result"] == "PASS"
+    assert ev.loc["read_snm", "value"] == "150.0 mV"
+    assert ev.loc["read_mu_sigma", "result"] == "PASS"
+    # planted: the same low read from the nominal bench fails the row
+    bad = evaluate([cell.assign(read_snm=np.where(cell["sample"] == 0, 0.028, cell.read_snm))],
+                   "cells/sram6t/spec.yaml").set_index("name")
+    assert bad.loc["read_snm", "result"] == "FAIL"
