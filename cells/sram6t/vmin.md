@@ -4,10 +4,10 @@ Produced by `make vmin` from `build/vmin/results.csv` (plans/vmin.yaml: 5 corner
 
 | corner | hold | read | write | write+assist | cell Vmin (no assist) | cell Vmin (write assist) |
 |---|---|---|---|---|---|---|
-| ff | <= 0.400 V | 0.504 V | 0.663 V | 0.634 V | 0.663 V | 0.634 V |
+| ff | <= 0.400 V | 0.503 V | 0.663 V | 0.634 V | 0.663 V | 0.634 V |
 | fs | <= 0.400 V | 0.640 V | <= 0.400 V | - | 0.640 V | 0.640 V |
 | sf | <= 0.400 V | <= 0.400 V | 0.936 V | 0.885 V | 0.936 V | 0.885 V |
-| ss | <= 0.400 V | 0.502 V | 0.749 V | 0.730 V | 0.749 V | 0.730 V |
+| ss | <= 0.400 V | 0.501 V | 0.749 V | 0.729 V | 0.749 V | 0.729 V |
 | tt | <= 0.400 V | 0.516 V | 0.709 V | 0.684 V | 0.709 V | 0.684 V |
 
 Limiting operation (lowest mu/sigma, without assist) per VDD and corner:
