@@ -369,7 +369,7 @@ def vgnd_levels(workdir, conds):
     from .assist import block_levels
     workdir = Path(workdir)
     f = workdir / "vgnd_levels.csv"
-    have = pd.read_csv(f) if f.exists() else pd.DataFrame(columns=["corner", "temp", "vdd", "vgnd_write"])
+    have = pd.read_csv(f) if f.exists() else pd.DataFrame(columns=["corner", "temp", "vdd", "vgnd_dc"])
     new = []
     for c, t, v in sorted(set(conds)):
         if not ((have.corner == c) & np.isclose(have.temp.astype(float), t) & np.isclose(have.vdd.astype(float), v)).any():
@@ -378,7 +378,7 @@ def vgnd_levels(workdir, conds):
         have = pd.concat(([have] if len(have) else []) + new, ignore_index=True)
         workdir.mkdir(parents=True, exist_ok=True)
         have.to_csv(f, index=False)
-    return {(r.corner, float(r.temp), float(r.vdd)): float(r.vgnd_write) for r in have.itertuples()}
+    return {(r.corner, float(r.temp), float(r.vdd)): float(r.vgnd_dc) for r in have.itertuples()}
 
 
 DC_BENCH = {("none", "write_butterfly"): "write_butterfly", ("nbl", "write_butterfly"): "write_butterfly_nbl",

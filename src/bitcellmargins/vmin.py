@@ -20,7 +20,7 @@ from .plots import pyplot, save
 from .statistics import required_sigma, summarize
 
 OPS = {"hold": ("vmin", "hold_butterfly", "hold_snm"), "read": ("vmin", "read_butterfly", "read_snm"),
-       "write": ("vmin", "write_butterfly", "wnm"), "write+assist": ("vmin_assist", "write_butterfly", "wnm")}
+       "write": ("vmin", "write_butterfly", "wnm"), "write+assist": ("vmin_assist", "write_butterfly_assist_pex", "wnm")}
 
 
 def curves(df):
@@ -74,7 +74,7 @@ def write_vmin_report(results, out_md):
     shown["cell Vmin (no assist)"] = piv["cell Vmin (no assist)"].map(lambda v: f"{v:.3f} V")
     if "cell Vmin (write assist)" in piv:
         shown["cell Vmin (write assist)"] = piv["cell Vmin (write assist)"].map(lambda v: f"{v:.3f} V")
-    shown = shown.reset_index()
+    shown = shown.fillna("-").reset_index()   # an op not run at a corner (fs write+assist)
     lim = []
     for (corner, vdd), g in c.groupby(["corner", "vdd"]):
         g = g[g.op != "write+assist"]
@@ -99,8 +99,8 @@ def write_vmin_report(results, out_md):
          f"Produced by `make vmin` from {', '.join(f'`{r}`' for r in results)} (plans/vmin.yaml: 5 corners, 27 C, "
          "VDD 0.4-1.2 V, 40 MC samples per point). Requirement: mu/sigma >= "
          f"{need:.2f} (1 Mb, one failing die in a thousand, one-sided; statistics.required_sigma). "
-         "Vmin is interpolated linearly between swept VDD points; write+assist has the column ground raised "
-         "to 100 mV during the write.", "",
+         "Vmin is interpolated linearly between swept VDD points; write+assist is the write with the column "
+         "ground raised by the drawn vgndassist block (extracted; cells/assist/datasheet.md).", "",
          _md_table(shown), "", "Limiting operation (lowest mu/sigma, without assist) per VDD and corner:", "",
          _md_table(lim), "", "![Vmin](vmin.png)", "",
          "Mean margin and mu/sigma vs VDD at tt, sf and fs (dotted: the requirement).", ""]

@@ -92,7 +92,7 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | 16x16 array | `cells/array16x16/` | `datasheet.md` (patterns, transient write), `reports/{drc,lvs,pex}.txt` |
 | column sense (StrongARM + latch + DOUT driver) | `cells/colsense/` | `datasheet.md`, `reports/{drc,lvs}.txt` |
 | hand-over macro sram16x16 (array + sense) | `cells/sram16x16/` | views in `cells/array16x16/views/` (LEF, Verilog, Liberty x 8 corners, STA report), hand-over section of `cells/array16x16/datasheet.md`, `reports/{drc,lvs}.txt` |
-| assist neighbour (raised VGND, NMOS precharge) | `cells/assist/` | `datasheet.md` |
+| assist neighbour (raised VGND, NMOS precharge) | `cells/assist/` | `datasheet.md` (drawn blocks in time and in DC, Vmin gain, precharge), `spec.yaml`, `gate.yaml`, `reports/{drc,lvs,pex,resim}` |
 | negative-bit-line write assist (column periphery `colnbl`) | `cells/nbl/` | `datasheet.md`, `spec.yaml`, `gate.yaml`, `reports/{drc,lvs,pex}.txt`, `reports/resim.md` |
 
 ## Make targets
@@ -106,10 +106,10 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array | ~2 min |
 | `make pex` | klayout-pex (own Python 3.12 venv) RC/CC extraction of the cell, assist blocks and the flattened array | ~12 min |
 | `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~30 min |
-| `make assist` | VGND and VBL sweeps x 40 MC, drawn-block levels -> `cells/assist/datasheet.md` | ~6 min |
+| `make assist` | the drawn (extracted) assist blocks in their benches: VGND(t) per corner, write/hold/BL-sweep with WA low and high x 40 MC, Vmin gain, read after the NMOS precharge, ideal-source reference sweeps -> `cells/assist/datasheet.md` | 64 min + 1 min report (2 workers, loaded machine) |
 | `make nbl` | NBL assist: the drawn colnbl in transient over corners/VDD/load, DC benches at its level (none / VGND / NBL, 40 MC, write Vmin) -> `cells/nbl/datasheet.md`; `make drc-nbl lvs-nbl pex-nbl resim-nbl` its physical views (mk/nbl.mk) | ~60 min (2 workers) |
-| `make vmin` | hold/read/write (+assist) vs VDD at 5 corners -> `cells/sram6t/vmin.md` | ~4 min |
-| `make supply` | ripple/droop/bounce during a read (+ 40 MC at 2 conditions, margin statistics, DC bound) -> `cells/sram6t/supply.md` | ~28 min (8 workers) |
+| `make vmin` | hold/read/write vs VDD at 5 corners, write with the drawn (extracted) assist at 4 -> `cells/sram6t/vmin.md` | 28 min (2 workers, loaded machine) |
+| `make supply` | read under VDD ripple (sine, square, step) and VGND bounce (pulses, over the whole read, sine, square), alone and together, worst phase; tolerated amplitudes; 40 MC of the dynamic read margin (PMOS and NMOS precharge); calibration; handbook worst-case read; importance-sampled P(upset) -> `cells/sram6t/supply.md`, `reports/supply_highsigma.md` | 61 min + 24 min IS (2 workers, loaded machine) |
 | `make array-signoff` | patterns on the 16x16 array (5 corners, assist, extracted RC) -> `cells/array16x16/datasheet.md` | ~45 min |
 | `make array-pex-patterns` | full checkerboard and half_select on the extracted RC array beside the schematic (tt, ss) -> `cells/array16x16/reports/extracted_patterns.md` | ~45 min (4 workers) |
 | `make highsigma` | importance-sampling read fail rate vs brute force -> `cells/sram6t/reports/highsigma.md` | 7 min (+65 min brute force once) |
