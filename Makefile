@@ -32,16 +32,14 @@ test: $(STAMP)
 
 # full corners x temperatures x VDD x 40 MC + low-VDD series, on the schematic and on the
 # extracted (kpex RC) cell; writes the committed datasheet (a stopped run resumes); the
-# assist and supply specs are evaluated from make assist / make supply results when present
-SIGNOFF_PEX := build/sram6t/pex/sram6t_extracted.spice
-signoff: $(STAMP) $(SIGNOFF_PEX)
-	$(VENV)/bin/bitcellmargins characterize --schematic $(CELL) --plan plans/signoff.yaml \
-	  --out build/signoff --no-datasheet $(if $(JOBS),--workers $(JOBS))
-	$(VENV)/bin/bitcellmargins characterize --cell-netlist $(SIGNOFF_PEX) --label extracted \
-	  --plan plans/signoff_pex.yaml --out build/signoff --no-datasheet $(if $(JOBS),--workers $(JOBS))
-	$(VENV)/bin/bitcellmargins datasheet --results build/signoff/results.csv build/signoff/results_extracted.csv \
-	  $(wildcard build/assist/results.csv build/supply/results.csv) \
-	  --spec cells/sram6t/spec.yaml --out cells/sram6t/datasheet.md --title "sram6t (sign-off plan)"
+# assist and supply specs are evaluated from make assist / make supply results when present.
+# The generic cell sign-off of mk/signoff.mk (signoff-sram6t) with the sram6t plans.
+SIGNOFF_PLAN_sram6t := plans/signoff.yaml
+SIGNOFF_PEX_PLAN_sram6t := plans/signoff_pex.yaml
+SIGNOFF_OUT_sram6t := build/signoff
+SIGNOFF_EXTRA_sram6t = $(wildcard build/assist/results.csv build/supply/results.csv)
+SIGNOFF_TITLE_sram6t := sram6t (sign-off plan)
+signoff: signoff-sram6t
 
 # datasheet of the quick plan, committed beside the sign-off one
 quick-datasheet: characterize
@@ -59,6 +57,7 @@ hand-compare: $(STAMP)
 -include mk/pex.mk
 -include mk/array.mk
 -include mk/assist.mk
+-include mk/signoff.mk
 
 clean:
 	rm -rf build

@@ -2,11 +2,12 @@
 # Included by the main Makefile after mk/physical.mk:  -include mk/pex.mk
 #
 #   make pexvenv   build/pexvenv: Python 3.12 venv with klayout-pex (PyPI)
-#   make pex       kpex 2.5D engine on build/sram6t/layout/sram6t.gds, cell
-#                  sram6t (LVS by kpex's KLayout LVS run against the xschem
-#                  LVS netlist, then the analytical 2.5D field solver):
-#                    --mode CC  -> build/sram6t/pex/cc  (devices + coupling C)
-#                    --mode RC  -> build/sram6t/pex/rc  (devices + C + wire/via/
+#   make pex-sram6t  (generic recipe, mk/signoff.mk) kpex 2.5D engine on
+#                  build/sram6t/layout/sram6t.gds, cell sram6t (LVS by kpex's
+#                  KLayout LVS run against the xschem LVS netlist, then the
+#                  analytical 2.5D field solver):
+#                    --mode CC  -> build/sram6t/pex/sram6t_cc  (devices + coupling C)
+#                    --mode RC  -> build/sram6t/pex/sram6t_rc  (devices + C + wire/via/
 #                                  contact R networks, e.g. of the bit lines)
 #                  then bitcellmargins.extracted converts them for ngspice:
 #                    build/sram6t/pex/sram6t_extracted.spice     (RC, the default)
@@ -44,8 +45,7 @@ PEX_THREADS     ?= 3
 PEX_FLAGS       ?=
 KIT_PYTHON      ?= $(CURDIR)/.venv/bin/python
 
-SRAM6T_GDS      ?= build/sram6t/layout/sram6t.gds
-SRAM6T_LVSNET   ?= build/sram6t/lvs/sram6t_lvs.spice
+SRAM6T_DIR      ?= cells/sram6t
 SRAM6T_PEX      ?= build/sram6t/pex
 
 PEX_ENV := export PDK=$(PEX_PDK) PDK_ROOT=$(PDK_ROOT) PYTHONPATH=$(CURDIR)/src$${PYTHONPATH:+:$$PYTHONPATH};
@@ -64,21 +64,10 @@ $(KPEX):
 	fi
 	@$(KPEX) --version
 
-$(SRAM6T_PEX)/sram6t_extracted.spice: $(KPEX) $(SRAM6T_GDS) $(SRAM6T_LVSNET) src/bitcellmargins/extracted.py
-	@mkdir -p $(SRAM6T_PEX)
-	@$(PEX_ENV) set -e; for mode in CC RC; do \
-	  d=$(SRAM6T_PEX)/$$(echo $$mode | tr A-Z a-z); rm -rf $$d; \
-	  echo "kpex 2.5D --mode $$mode -> $$d"; \
-	  $(KPEX) extract --pdk $(PEX_PDK) --2.5D --mode $$mode --threads $(PEX_THREADS) \
-	    --gds $(SRAM6T_GDS) --schematic $(SRAM6T_LVSNET) --cell sram6t \
-	    --out-dir $$d $(PEX_FLAGS) > $$d.log 2>&1 || { tail -30 $$d.log; exit 1; }; \
-	done; \
-	$(KIT_PYTHON) -m bitcellmargins.extracted \
-	  $(SRAM6T_PEX)/cc/sram6t__sram6t/sram6t_k25d_pex_netlist.spice \
-	  $(SRAM6T_PEX)/sram6t_extracted_cc.spice; \
-	$(KIT_PYTHON) -m bitcellmargins.extracted \
-	  $(SRAM6T_PEX)/rc/sram6t__sram6t/sram6t_k25d_pex_netlist.spice $@; \
-	sed -n 4p $@
+# the cell: the generic recipe of mk/signoff.mk (pex-sram6t: bitcellmargins physical
+# cells/sram6t --steps pex; RC and, per cells/sram6t/physical.yaml, CC)
+$(SRAM6T_PEX)/sram6t_extracted.spice: $(KPEX) $(SRAM6T_DIR)/layout.py $(SRAM6T_DIR)/sram6t.sch src/bitcellmargins/extracted.py
+	@$(MAKE) --no-print-directory pex-sram6t
 
 ARRAY_PEX_GDS    ?= build/array16x16/layout/array16x16.gds
 ARRAY_PEX_LVSNET ?= build/array16x16/lvs/netlists/array16x16.spice
@@ -105,4 +94,4 @@ $(ARRAY_PEX)/array16x16_extracted.spice: $(KPEX) $(ARRAY_PEX_GDS) $(ARRAY_PEX_LV
 
 pex-array: $(ARRAY_PEX)/array16x16_extracted.spice
 
-pex: $(SRAM6T_PEX)/sram6t_extracted.spice pex-array
+pex: pex-sram6t pex-array

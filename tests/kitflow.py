@@ -10,13 +10,12 @@ port label.
 from __future__ import annotations
 
 import os
-import re
 import shutil
-import signal
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from bitcellmargins.physical import Tools, run as _run, run_drc as _run_drc, run_lvs as _run_lvs
 
 REPO = Path(__file__).resolve().parents[1]
 PDK = "ihp-sg13g2"
@@ -36,79 +35,39 @@ ALLOWED_LAYERS = {(1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0), (8, 2),
 SRAM_MARKER = (25, 0)
 
 
+_TOOLS = Tools(python_exe=PYTHON_EXE, pdk_root=PDK_ROOT)
+
+
 def env() -> dict:
-    e = dict(os.environ)
-    e["PDK"] = PDK                   # machine default points to sky130A
-    e["PDK_ROOT"] = str(PDK_ROOT)
-    e["PYTHONPATH"] = str(REPO / "src") + (
-        os.pathsep + e["PYTHONPATH"] if e.get("PYTHONPATH") else "")
-    return e
+    return _TOOLS.env()
 
 
 def run(cmd, cwd=None, timeout=300):
-    """Run cmd in its own process group; on timeout the whole group (the kit
+    """Run cmd in its own process group (physical.run): on timeout the whole group (the kit
     runners start klayout children through a process pool) is killed and
     subprocess.TimeoutExpired is raised."""
-    p = subprocess.Popen([str(c) for c in cmd], cwd=cwd, env=env(),
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                         text=True, start_new_session=True)
-    try:
-        out, err = p.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        os.killpg(p.pid, signal.SIGKILL)
-        p.communicate()
-        raise
-    return subprocess.CompletedProcess(p.args, p.returncode, out, err)
+    return _run(cmd, _TOOLS, cwd=cwd, timeout=timeout)
 
 
 def run_drc(gds: Path, top: str, rundir: Path, timeout=240, strict=True):
-    """Kit run_drc.py, deep, full rule set (density = chip-level, off).
-
-    klayout runs single-threaded (--density_thr sets the deck's $threads for
-    every deck, not only density): the multithreaded maximal deck has crashed
-    (exit 11) and once hung past 300 s in CI, where a normal run of these
-    cells takes ~9 s.  A crash or a hang (timeout per attempt) is no DRC
-    result, so that run is repeated, at most twice.
+    """Kit run_drc.py, deep, full rule set (density = chip-level, off), one thread,
+    a crash or hang repeated at most twice (physical.run_drc).
 
     Returns (returncode, n_violations, set_of_violated_rules, log); n is None
     when no *_full.lyrdb was written.  strict: assert here that the extra
     rules were not disabled and that the merged result database exists."""
-    for attempt in range(3):
-        shutil.rmtree(rundir, ignore_errors=True)
-        try:
-            r = run([PYTHON_EXE, TECH / "drc" / "run_drc.py", f"--path={gds}",
-                     f"--topcell={top}", f"--run_dir={rundir}",
-                     "--run_mode=deep", "--no_density", "--density_thr=1"],
-                    timeout=timeout)
-        except subprocess.TimeoutExpired:
-            if attempt == 2:
-                raise
-            continue
-        log = r.stdout + r.stderr
-        rdbs = list(Path(rundir).glob("*_full.lyrdb"))
-        # a DRC finding is never retried, only a klayout crash
-        if rdbs or "returned non-zero exit status 11" not in log:
-            break
+    rc, n, rules, log = _run_drc(gds, top, rundir, _TOOLS, timeout=timeout)
     if strict:
         assert "--disable_extra_rules" not in log, log[-2000:]
-        assert rdbs, f"no merged result database in {rundir}:\n{log[-2000:]}"
-    n = sum(p.read_text().count("<item>") for p in rdbs) if rdbs else None
-    m = re.search(r"Violated rules are : \{(.*)\}", log)
-    rules = set(re.findall(r"'([^']+)'", m.group(1))) if m else set()
-    return r.returncode, n, rules, log
+        assert n is not None, f"no merged result database in {rundir}:\n{log[-2000:]}"
+    return rc, n, rules, log
 
 
 def run_lvs(gds: Path, top: str, netlist: Path, rundir: Path, timeout=300,
             extra=()):
     """Kit run_lvs.py, deep (+ extra flags).  Returns (match, log), match
     from the comparator."""
-    r = run([PYTHON_EXE, TECH / "lvs" / "run_lvs.py", f"--layout={gds}",
-             f"--netlist={netlist}", f"--topcell={top}", f"--run_dir={rundir}",
-             "--run_mode=deep", *extra], timeout=timeout)
-    log = r.stdout + r.stderr
-    ok = ("Congratulations! Netlists match" in log
-          and "Netlists don't match" not in log)
-    return ok, log
+    return _run_lvs(gds, top, netlist, rundir, _TOOLS, flags=extra, timeout=timeout)
 
 
 def require_xschem():

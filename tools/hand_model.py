@@ -77,13 +77,14 @@ def cell_devices(dev, c):
 
 
 def mismatch_params():
-    """delvto / factuo sigma coefficients of the lv MOS mismatch library."""
+    """delvto / factuo sigma coefficients (and the absolute dW / dL sigmas, m) of the lv MOS mismatch library."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         sys.exit("PDK_ROOT not set")
     lib = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
     p = dict(re.findall(r"\.param\s+sg13g2_lv_(\w+_mm)\s*=\s*([-+0-9.eE]+)", lib.read_text()))
-    return {t: dict(delvto=float(p[f"{t}_delvto_mm"]), factuo=float(p[f"{t}_factuo_mm"]))
+    return {t: dict(delvto=float(p[f"{t}_delvto_mm"]), factuo=float(p[f"{t}_factuo_mm"]),
+                    dw=float(p[f"{t}_dw_mm"]), dl=float(p[f"{t}_dl_mm"]))
             for t in ("nmos", "pmos")}
 
 
@@ -431,13 +432,19 @@ def main():
     write_outputs(res)
 
 
-def write_outputs(res):
-    RUN.mkdir(parents=True, exist_ok=True)
-    with open(OUT_CSV, "w", newline="") as f:
+def write_csv(res, path, where="corner"):
+    """The (section, quantity, where, value, unit, note) rows of a hand model as CSV."""
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
         w = csv.writer(f)
-        w.writerow(["section", "quantity", "corner", "value", "unit", "note"])
+        w.writerow(["section", "quantity", where, "value", "unit", "note"])
         for r in res:
             w.writerow([r[0], r[1], r[2], f"{r[3]:.6g}", r[4], r[5]])
+
+
+def write_outputs(res):
+    RUN.mkdir(parents=True, exist_ok=True)
+    write_csv(res, OUT_CSV)
     v = {(r[1], r[2]): r[3] for r in res}
 
     def rng(q, cs=CORNERS, scale=1.0, fmt="{:.3f}"):

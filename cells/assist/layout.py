@@ -299,12 +299,14 @@ def render_png(gds: str, png: str, lyp: str | None = None, width=700, height=560
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("outdir", nargs="?", default="build/assist/layout")
+    ap.add_argument("outdir", nargs="?", default="build/assist/layout", help="folder (or a .gds path in it)")
     ap.add_argument("--break", dest="brk", default=None, choices=BREAKS,
                     help="draw a deliberately broken variant (for tests)")
     ap.add_argument("--abut", action="store_true",
                     help="also write abut_<block>.gds (2x2 sram6t + blocks, DRC of the abutment)")
     a = ap.parse_args(argv)
+    # the kit's block runner passes build/<block>/layout/<block>.gds: the views go beside it
+    a.outdir = str(Path(a.outdir).parent) if a.outdir.endswith(".gds") else a.outdir
     res = build(Path(a.outdir), a.brk)
     if a.abut:
         for p in build_abut(Path(a.outdir)):

@@ -260,11 +260,13 @@ def build(outdir: Path, brk: str | None = None) -> dict:
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("outdir", nargs="?", default="build/periphery/layout")
+    ap.add_argument("outdir", nargs="?", default="build/periphery/layout", help="folder (or a .gds path in it)")
     ap.add_argument("--break", dest="brk", default=None,
                     choices=["open_bl", "no_label"],
                     help="draw a deliberately broken variant (for tests)")
     a = ap.parse_args(argv)
+    # the kit's block runner passes build/<block>/layout/<block>.gds: the views go beside it
+    a.outdir = str(Path(a.outdir).parent) if a.outdir.endswith(".gds") else a.outdir
     res = build(Path(a.outdir), a.brk)
     for name, g in res.items():
         print(f"{name} area: {g['W']:.3f} um x {g['H']:.3f} um = "

@@ -26,6 +26,7 @@ from __future__ import annotations
 
 import argparse
 import math
+from collections import namedtuple
 import os
 import sys
 from pathlib import Path
@@ -43,46 +44,71 @@ L = 0.13
 W_PD, W_PG, W_PU = 0.30, 0.15, 0.15
 
 
+class Sizes(namedtuple("Sizes", "w_pd w_pg w_pu l l_pu", defaults=(W_PD, W_PG, W_PU, L, L))):
+    """Device sizes of a 6T cell drawn by this generator (um): the pull-down,
+    access (both L) and pull-up (W_PU x L_PU).  The default is sram6t's; other
+    cells (cells/sram6t_lv/layout.py) draw with their own.  The row pitch
+    follows the longest gate, the NMOS strips widen for a pull-down wider than
+    the contact width.  (A named tuple: the array and assist scripts load this
+    file without registering it as a module.)"""
+
+
+SRAM6T = Sizes()
+
+
 def ceil_grid(v: float) -> float:
     g = R["grid"]
     return round(math.ceil(round(v / g, 6)) * g, 6)
 
 
-def geometry() -> dict:
+def geometry(sz: Sizes = SRAM6T) -> dict:
     """All placement numbers derived from the kit rule table."""
     c, cc = R["Cnt_a"], R["Cnt_c"]
     wc = lp.act_contact_width()                      # 0.30 contacted Activ
-    assert L >= R["Gat_a"] and W_PG >= R["Act_a"] and W_PU >= R["Act_a"]
+    wn = max(wc, sz.w_pd)                            # NMOS strip width
+    lmax = max(sz.l, sz.l_pu)
+    assert min(sz.l, sz.l_pu) >= R["Gat_a"] and sz.w_pg >= R["Act_a"] and sz.w_pu >= R["Act_a"]
+    assert sz.w_pg < wc and sz.w_pu < wc
     # row pitch: contact -> gate, with the Activ step (narrow device) kept
     # Gat.d away from field poly crossing the notch
-    p = snap(c / 2 + cc + R["Gat_d"] + L / 2)
-    assert p >= c / 2 + R["Cnt_f"] + L / 2
-    g = dict(p=p, wc=wc, yB0=0.0, yG1=p, yM=2 * p, yG2=3 * p, yB1=4 * p, H=4 * p)
+    p = ceil_grid(c / 2 + cc + R["Gat_d"] + lmax / 2)
+    assert p >= c / 2 + R["Cnt_f"] + lmax / 2
+    g = dict(p=p, wc=wc, wn=wn, yB0=0.0, yG1=p, yM=2 * p, yG2=3 * p, yB1=4 * p, H=4 * p)
     # X: ptap on the left boundary (pSD.j to the PD gate sets the margin)
     half_tap = wc / 2
     a = snap(half_tap + R["pSD_c1"] + R["pSD_j"])
     g["NL0"] = a
-    g["nw0"] = snap(a + wc + R["NW_d"])
-    g["PL0"] = snap(g["nw0"] + R["NW_c"])
+    g["nw0"] = snap(a + wn + R["NW_d"])
+    # the Q poly contact sits in the NL-PL gap, right of the access gate's end
+    xq = snap(a + sz.w_pg + R["Gat_c"] + R["Gat_b"] + R["Cnt_d"] + c / 2)
+    g["PL0"] = max(snap(g["nw0"] + R["NW_c"]), ceil_grid(xq + c / 2 + R["Cnt_e"]))
+    g["nw0"] = snap(g["PL0"] - R["NW_c"])
     g["ntap0"] = snap(g["nw0"] + R["NW_e"])
     g["ntap_w"] = max(ceil_grid(R["Act_d"] / wc), wc)
     g["ntap1"] = snap(g["ntap0"] + g["ntap_w"])
     g["PR0"] = snap(max(g["ntap1"], g["PL0"] + wc) + R["Act_b"])
     g["nw1"] = snap(g["PR0"] + wc + R["NW_c"])
     g["NR0"] = snap(g["nw1"] + R["NW_d"])
+    # the QB poly contact sits in the PR-NR gap, left of the right access gate's end
+    xqb = snap(g["PR0"] + wc + R["Cnt_e"] + c / 2)
+    g["NR0"] = max(g["NR0"], ceil_grid(xqb + c / 2 + R["Cnt_d"] + R["Gat_b"] + R["Gat_c"] + sz.w_pg - wn))
+    g["nw1"] = snap(g["NR0"] - R["NW_d"])
     # right margin: WL poly-contact M1 pad on the boundary vs the BLB pad
-    g["W"] = snap(g["NR0"] + wc + wc / 2 + R["M1_b"])
-    for k in ("NL", "PL", "PR", "NR"):
+    g["W"] = snap(g["NR0"] + wn / 2 + wc / 2 + wc / 2 + R["M1_b"])
+    for k in ("NL", "NR"):
+        g[k + "c"] = snap(g[k + "0"] + wn / 2)
+    for k in ("PL", "PR"):
         g[k + "c"] = snap(g[k + "0"] + wc / 2)
     return g
 
 
-def draw_cell(b: lp.Builder, brk: str | None = None) -> dict:
-    g = geometry()
-    wc, H, W = g["wc"], g["H"], g["W"]
+def draw_cell(b: lp.Builder, brk: str | None = None, sz: Sizes = SRAM6T) -> dict:
+    g = geometry(sz)
+    wc, wn, H, W = g["wc"], g["wn"], g["H"], g["W"]
     yB0, yG1, yM, yG2, yB1 = g["yB0"], g["yG1"], g["yM"], g["yG2"], g["yB1"]
     c, hc = R["Cnt_a"], R["Cnt_a"] / 2
-    hl = L / 2
+    hl = sz.l / 2
+    hlp = sz.l_pu / 2
     endcap = R["Gat_c"]
     padp = c + 2 * R["Cnt_d"]                        # poly landing pad
     v1, v2 = R["V1_a"], R["Vn_a"]
@@ -96,16 +122,16 @@ def draw_cell(b: lp.Builder, brk: str | None = None) -> dict:
     dq = -0.04 if brk == "sd_contact_shift" else 0.0
     # broken variant: QB poly contact 20 nm toward PU_R's Activ (Cnt.e exact)
     dqb = -0.02 if brk == "contact_shift" else 0.0
-    lp.mos_strip(b, g["NL0"], [("cont", yB0), ("gate", yG1, W_PD, "left"),
-                               ("cont", yM, dq), ("gate", yG2, W_PG, "left"),
-                               ("cont", yB1)])
-    lp.mos_strip(b, g["PL0"], [("cont", yB0), ("gate", yG1, W_PU, "left"),
+    lp.mos_strip(b, g["NL0"], [("cont", yB0), ("gate", yG1, sz.w_pd, "left", sz.l),
+                               ("cont", yM, dq), ("gate", yG2, sz.w_pg, "left", sz.l),
+                               ("cont", yB1)], wmax=wn)
+    lp.mos_strip(b, g["PL0"], [("cont", yB0), ("gate", yG1, sz.w_pu, "left", sz.l_pu),
                                ("cont", yM)])
-    lp.mos_strip(b, g["PR0"], [("cont", yM), ("gate", yG2, W_PU, "right"),
+    lp.mos_strip(b, g["PR0"], [("cont", yM), ("gate", yG2, sz.w_pu, "right", sz.l_pu),
                                ("cont", yB1)])
-    lp.mos_strip(b, g["NR0"], [("cont", yB0), ("gate", yG1, W_PG, "right"),
-                               ("cont", yM), ("gate", yG2, W_PD, "right"),
-                               ("cont", yB1)])
+    lp.mos_strip(b, g["NR0"], [("cont", yB0), ("gate", yG1, sz.w_pg, "right", sz.l),
+                               ("cont", yM), ("gate", yG2, sz.w_pd, "right", sz.l),
+                               ("cont", yB1)], wmax=wn)
     # NWell tap (VNW) at PL/B1, contact pushed right (away from Q poly pad)
     ntap_cx = snap(g["ntap1"] - R["Cnt_c"] - hc)
     b.ntap(g["ntap0"], yB1 - wc / 2, g["ntap1"], yB1 + wc / 2, ntap_cx, yB1)
@@ -132,16 +158,16 @@ def draw_cell(b: lp.Builder, brk: str | None = None) -> dict:
     # ---------------- GatPoly ------------------------------------------------
     # WL_L: pad on the left boundary, gate PG_L (narrow part left in NL)
     b.poly_contact(0.0, yG2)
-    wl_l_end = snap(g["NL0"] + W_PG + endcap)
+    wl_l_end = snap(g["NL0"] + sz.w_pg + endcap)
     b.rect("gatpoly", 0.0, yG2 - hl, wl_l_end, yG2 + hl)
     # inverter R (gate net Q): PR + NR gates, contact in the NL-PL gap
     xq = snap(wl_l_end + R["Gat_b"] + R["Cnt_d"] + hc)
     assert xq + hc + R["Cnt_e"] <= g["PL0"] + 1e-9
     yq = snap(yG2 + hl - padp / 2)                   # pad top flush with gate
     b.poly_contact(xq, yq)
-    b.rect("gatpoly", xq, yG2 - hl, g["NR0"] + wc + endcap, yG2 + hl)
+    b.rect("gatpoly", xq, yG2 - hl, g["NR0"] + wn + endcap, yG2 + hl)
     # inverter L (gate net QB): NL + PL gates, contact in the PR-NR gap
-    wl_r_end = snap(g["NR0"] + wc - W_PG - endcap)
+    wl_r_end = snap(g["NR0"] + wn - sz.w_pg - endcap)
     xqb = snap(g["PR0"] + wc + R["Cnt_e"] + hc)
     assert xqb + hc + R["Cnt_d"] + R["Gat_b"] <= wl_r_end + 1e-9
     yqb = snap(yG1 - hl + padp / 2)
@@ -150,6 +176,12 @@ def draw_cell(b: lp.Builder, brk: str | None = None) -> dict:
     # WL_R: pad on the right boundary, gate PG_R (narrow part right in NR)
     b.poly_contact(W, yG1)
     b.rect("gatpoly", wl_r_end, yG1 - hl, W, yG1 + hl)
+    # a longer pull-up: its gate line widens to l_pu across the narrow PMOS Activ
+    # (and Gat.c beyond it on both sides: the wide part ends are gate endcaps)
+    if sz.l_pu > sz.l:
+        ext = R["Gat_c"]
+        b.rect("gatpoly", g["PL0"] - ext, yG1 - hlp, g["PL0"] + sz.w_pu + ext, yG1 + hlp)
+        b.rect("gatpoly", g["PR0"] + wc - sz.w_pu - ext, yG2 - hlp, g["PR0"] + wc + ext, yG2 + hlp)
 
     # ---------------- Metal1 -------------------------------------------------
     # Q: NL/M - PL/M line + stub to the inverter-R poly contact
@@ -259,15 +291,16 @@ def label_tile(tb: lp.Builder, g: dict) -> None:
     tb.pin("metal1", "VSUB", -hc, -hc, hc, hc)
 
 
-def build(out: Path, brk: str | None = None, tile: bool = True) -> dict:
+def build(out: Path, brk: str | None = None, tile: bool = True, sz: Sizes = SRAM6T,
+          name: str = "sram6t") -> dict:
     out.parent.mkdir(parents=True, exist_ok=True)
-    ly, cell, b = lp.new_layout("sram6t")
-    g = draw_cell(b, brk)
+    ly, cell, b = lp.new_layout(name)
+    g = draw_cell(b, brk, sz)
     ly.write(str(out))
     W, H = g["W"], g["H"]
     dbu = ly.dbu
     if tile:
-        top = ly.create_cell("sram6t_2x2")
+        top = ly.create_cell(f"{name}_2x2")
         ci = cell.cell_index()
         Wd, Hd = int(round(2 * W / dbu)), int(round(2 * H / dbu))
         for t in (kdb.Trans(0, 0),
@@ -302,18 +335,18 @@ def render_png(gds: str, png: str, lyp: str | None = None,
     print(f"wrote {png}")
 
 
-def main(argv=None):
+def main(argv=None, sz: Sizes = SRAM6T, name: str = "sram6t"):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("out", nargs="?", default="build/sram6t/layout/sram6t.gds")
+    ap.add_argument("out", nargs="?", default=f"build/{name}/layout/{name}.gds")
     ap.add_argument("--break", dest="brk", default=None,
                     choices=["contact_shift", "sd_contact_shift", "open_q",
                              "no_ptap", "vss_vsub"],
                     help="draw a deliberately broken variant (for tests)")
     ap.add_argument("--no-tile", action="store_true")
     a = ap.parse_args(argv)
-    g = build(Path(a.out), a.brk, tile=not a.no_tile)
+    g = build(Path(a.out), a.brk, tile=not a.no_tile, sz=sz, name=name)
     W, H = g["W"], g["H"]
-    print(f"sram6t cell area: {W:.3f} um x {H:.3f} um = {W * H:.3f} um2"
+    print(f"{name} cell area: {W:.3f} um x {H:.3f} um = {W * H:.3f} um2"
           + (f"  [broken variant: {a.brk}]" if a.brk else ""))
 
 

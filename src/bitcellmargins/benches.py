@@ -157,7 +157,8 @@ def parse_tran_write(d, seed, cond, var):
     _full_sweep(x, 0, vdd, "trip")
     vtrip = m.trip_voltage(x, qb_of_q)
     t, (bl, blb, wl, q, qb) = read_wrdata(d / f"tw_{seed}")
-    tstop = TRAN["tpre"] + TRAN["tw"] + 0.6e-9
+    tr = {**TRAN, **cond.get("tran", {})}
+    tstop = tr["tpre"] + tr["tw"] + 0.6e-9
     if t[-1] < tstop * (1 - 1e-6):
         raise SampleError(f"tran_write: transient stopped at {t[-1]:.3g} s of {tstop:.3g} s")
     rise = m.crossing(t, wl, vdd / 2, direction=1)
@@ -165,7 +166,7 @@ def parse_tran_write(d, seed, cond, var):
     # the window ends when the word line falls; a word line that never reaches
     # VDD/2 delivers no window: judged at the fall of its driver's input
     t_r = float(rise[0]) if len(rise) else np.nan
-    t_f = float(fall[fall > t_r][0]) if len(rise) and np.any(fall > t_r) else TRAN["tpre"] + 1e-10 + TRAN["tw"]
+    t_f = float(fall[fall > t_r][0]) if len(rise) and np.any(fall > t_r) else tr["tpre"] + 1e-10 + tr["tw"]
     vbl_end = float(np.interp(t_f, t, bl))
     flip = m.crossing(t, q - qb, 0.0, direction=-1)
     written = bool(q[-1] < qb[-1])
@@ -198,12 +199,13 @@ class Bench:
         return BENCH_DIR / f"{self.name}.sch"
 
     def control(self, out, vdd, plan, var_params):
+        tran = {**TRAN, **getattr(plan, "tran", {})}
         p = dict(out=out, vdd=f"{vdd:.6g}", step=f"{plan.dc_step:.6g}", blmin=BL_MIN,
                  wlmax=f"{WL_MAX * vdd:.6g}", q0=var_params.get("q0", 0),
                  vstart=plan.retention["vdd_start"], vstop=plan.retention["vdd_stop"],
                  res=plan.retention["resolution"], npts=int(round(0.6 / plan.dc_step)),
-                 vhalf=f"{vdd / 2:.6g}", vblhi=f"{var_params.get('vbl', vdd):.6g}", tstep=TRAN["tstep"],
-                 tstop=f"{TRAN['tpre'] + TRAN['tw'] + 0.6e-9:.6g}")
+                 vhalf=f"{vdd / 2:.6g}", vblhi=f"{var_params.get('vbl', vdd):.6g}", tstep=tran["tstep"],
+                 tstop=f"{tran['tpre'] + tran['tw'] + 0.6e-9:.6g}")
         return (BENCH_DIR / f"{self.ctl}.ctl").read_text().format(**p)
 
 

@@ -48,6 +48,10 @@ def main(argv=None):
     vr = sub.add_parser("vmin-report", help="Vmin per operation and corner from the vmin plan's results")
     vr.add_argument("--results", nargs="+", required=True)
     vr.add_argument("--out", default="cells/sram6t/vmin.md")
+    vr.add_argument("--title", default="sram6t Vmin")
+    vr.add_argument("--plan", default="plans/vmin.yaml", help="named in the report")
+    vr.add_argument("--compare", nargs="*", default=None, help="another cell's vmin results, side by side")
+    vr.add_argument("--compare-label", default="reference cell")
     vc = sub.add_parser("view-report", help="schematic vs extracted array pattern comparison")
     vc.add_argument("--patterns", nargs="+", required=True)
     vc.add_argument("--runs", required=True, help="folder of the pattern waves")
@@ -57,7 +61,31 @@ def main(argv=None):
     sr.add_argument("--out", default="cells/sram6t/supply.md")
     sr.add_argument("--dc-statistics", default=None,
                     help="sign-off statistics.csv: VCELL-sweep read margin as the DC bound")
+    so = sub.add_parser("signoff", help="sign-off of a bit cell: layout, DRC, LVS, PEX, both views on the plan, spec")
+    so.add_argument("--schematic", required=True)
+    so.add_argument("--layout", required=True, help="klayout.db layout script (called with the output GDS path)")
+    so.add_argument("--plan", required=True)
+    so.add_argument("--spec", required=True)
+    so.add_argument("--out", required=True)
+    so.add_argument("--datasheet", default=None, help="datasheet path (default OUT/datasheet.md)")
+    so.add_argument("--pex-plan", default=None, help="plan of the extracted view (default: the plan without MC)")
+    so.add_argument("--pex-mc", action="store_true", help="extracted view on the full plan, MC included")
+    so.add_argument("--extra-results", nargs="*", default=[], help="more results CSVs for the spec check")
+    so.add_argument("--title", default=None)
+    so.add_argument("--reports", default=None, help="folder of drc/lvs/pex.txt (default: reports/ beside the spec)")
+    ph = sub.add_parser("physical", help="layout / DRC / LVS / PEX of a block folder (cells/<block>/)")
+    ph.add_argument("block")
+    ph.add_argument("--steps", default="layout,drc,lvs", help="comma list of layout, netlist, drc, lvs, pex")
+    ph.add_argument("--build", default=None, help="build folder (default build/<block>)")
+    for q in (so, ph):
+        q.add_argument("--python-exe", default=None, help="python with klayout.db (default $PYTHON_EXE)")
+        q.add_argument("--kpex", default=None, help="kpex executable (klayout-pex venv, make pexvenv)")
+        q.add_argument("--pex-threads", type=int, default=2)
+    so.add_argument("--workers", type=int, default=None)
+    so.add_argument("--quiet", action="store_true")
     a = ap.parse_args(argv)
+    if a.cmd in ("signoff", "physical"):
+        return _physical_cmd(a)
 
     from .netlist import NetlistError
     from .plan import PlanError
@@ -98,7 +126,7 @@ def main(argv=None):
             print(f"datasheet -> {write_array_datasheet(a.patterns, a.signoff, a.out, a.area)}")
         elif a.cmd == "vmin-report":
             from .vmin import write_vmin_report
-            print(f"report -> {write_vmin_report(a.results, a.out)}")
+            print(f"report -> {write_vmin_report(a.results, a.out, a.title, a.plan, a.compare, a.compare_label)}")
         elif a.cmd == "view-report":
             from .pattern import write_view_comparison
             print(f"report -> {write_view_comparison(a.patterns, a.out, a.runs)}")
@@ -113,6 +141,28 @@ def main(argv=None):
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 0
+
+
+def _physical_cmd(a):
+    from .netlist import NetlistError
+    from .physical import PhysicalError, Tools, main_physical
+    from .plan import PlanError
+    t = Tools(kpex=a.kpex, pex_threads=a.pex_threads)
+    if a.python_exe:
+        t.python_exe = a.python_exe
+    try:
+        if a.cmd == "physical":
+            return main_physical(a.block, a.steps.split(","), t, build=a.build)
+        from .signoff import signoff
+        return signoff(a.schematic, a.layout, a.plan, a.spec, a.out, datasheet=a.datasheet, tools=t,
+                       workers=a.workers, pex_plan=a.pex_plan, pex_mc=a.pex_mc, extra_results=a.extra_results,
+                       title=a.title, progress=not a.quiet, reports=a.reports)
+    except PhysicalError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    except (PlanError, NetlistError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -432,7 +432,8 @@ def write_datasheet(results, spec_path, out_md, title=None):
                                  worst_delta=show(dlt.loc[i], _unit(m)), at=" ".join(map(str, i[1:])),
                                  within_tolerance="yes" if tol_ok else "NO"))
         if rows:
-            L += [f"Nominal devices at every sign-off condition (plans/signoff_pex.yaml); worst delta = extracted - "
+            xplan = ", ".join(sorted(df[df.view == "extracted"].plan.unique()))
+            L += [f"Nominal devices at every sign-off condition (plan {xplan}); worst delta = extracted - "
                   f"schematic over all conditions. Tolerance: {EXT_TOL_V * 1e3:g} mV for voltages (one 5 mV DC sweep "
                   f"step plus the ~1 mV the ~20 ohm contact and wire resistance moves a read-disturb divider of "
                   f"kilo-ohm transistors, reports/pex.txt), {EXT_TOL_REL:.0%} for currents.", "",

@@ -180,8 +180,9 @@ def mos_strip(b: Builder, x0: float, segments: list, wmax: float | None = None):
     ``segments`` is a bottom-to-top list of
       ("cont", y[, dy])                 contacted S/D at y (full contact width);
                                          optional dy offsets only the contact
-      ("gate", y, w, side)              gate row centred at y, device width w,
-                                         narrow part aligned "left"/"right"
+      ("gate", y, w, side[, l])         gate row centred at y, device width w,
+                                         narrow part aligned "left"/"right",
+                                         gate length l (default Gat.a)
       ("end", y)                        plain Activ end (uncontacted S/D)
     The strip is full width (Cnt.a+2*Cnt.c) around contacts and narrows to w
     between them, the narrowing starting Gat.d away from the gate edge.  Gate
@@ -190,7 +191,6 @@ def mos_strip(b: Builder, x0: float, segments: list, wmax: float | None = None):
     """
     wc = wmax if wmax is not None else act_contact_width()
     half_c = RULES["Cnt_a"] / 2 + RULES["Cnt_c"]
-    half_g = RULES["Gat_a"] / 2 + RULES["Gat_d"]
     rects = []
     # build list of (ylo, yhi, xlo, xhi) pieces
     pts = []
@@ -204,7 +204,8 @@ def mos_strip(b: Builder, x0: float, segments: list, wmax: float | None = None):
         elif kind == "end":
             pts.append((seg[1], seg[1], x0, x0 + wc))
         elif kind == "gate":
-            _, y, w, side = seg
+            _, y, w, side = seg[:4]
+            half_g = (seg[4] if len(seg) > 4 else RULES["Gat_a"]) / 2 + RULES["Gat_d"]
             if w >= wc:
                 pts.append((y - half_g, y + half_g, x0, x0 + wc))
             elif side == "left":

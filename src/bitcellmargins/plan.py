@@ -16,7 +16,7 @@ import yaml
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TOP_KEYS = {"name": str, "description": str, "benches": list, "dc_step": float,
-            "retention": dict, "sets": list}
+            "retention": dict, "sets": list, "tran": dict}
 SET_KEYS = {"name": str, "corners": list, "temperatures": list, "vdd": list, "mc": dict,
             "benches": list, "params": dict}
 # bench parameters a set may sweep (V): the raised cell ground (write assist) and
@@ -24,6 +24,9 @@ SET_KEYS = {"name": str, "corners": list, "temperatures": list, "vdd": list, "mc
 PARAMS = {"vgnd": (0.0, 0.6), "vbl": (0.0, 1.65)}
 MC_KEYS = {"samples": int, "seed": int}
 RET_KEYS = {"vdd_start": float, "vdd_stop": float, "resolution": float}
+# timing of the transient benches (s): precharge until tpre, word line for tw (the write
+# window of the cell's cycle at its supply), edges tr; defaults: benches.TRAN (the 1.2 V cycle)
+TRAN_KEYS = {"tpre": float, "tw": float, "tr": float}
 
 
 class PlanError(ValueError):
@@ -56,6 +59,7 @@ class Plan:
     dc_step: float
     retention: dict
     conditions: list = field(default_factory=list)
+    tran: dict = field(default_factory=dict)   # plan overrides of benches.TRAN
 
     @property
     def n_samples(self):
@@ -112,7 +116,13 @@ def load_plan(path, known_benches=None) -> Plan:
            for k, d in dict(vdd_start=0.6, vdd_stop=0.05, resolution=0.01).items()}
     if not (0 < ret["vdd_stop"] < ret["vdd_start"] <= 2.0) or ret["resolution"] <= 0:
         raise PlanError(path, "retention", "need 0 < vdd_stop < vdd_start <= 2 V and resolution > 0")
-    plan = Plan(str(path), str(raw.get("name", path.stem)), benches, dc_step, ret)
+    tran = raw.get("tran", {}) or {}
+    _check_keys(path, "tran", tran, TRAN_KEYS)
+    tran = {k: _num(path, f"tran.{k}", v) for k, v in tran.items()}
+    for k, v in tran.items():
+        if not 0 < v < 1e-6:
+            raise PlanError(path, f"tran.{k}", f"{v} s out of range (0, 1 us): times are in seconds")
+    plan = Plan(str(path), str(raw.get("name", path.stem)), benches, dc_step, ret, tran=tran)
     names = set()
     for i, s in enumerate(raw["sets"]):
         where = f"sets[{i}]"

@@ -88,6 +88,7 @@ def deck(job: Job, body: str, plan, outrel: str) -> str:
     q0 = vdd if var.get("q0") == "vdd" else float(var.get("q0", 0.0))
     lib = f"mos_{job.corner}_mismatch" if job.mismatch else f"mos_{job.corner}"
     prm = dict(vdd=vdd, vcell=vdd, vbl=vdd, vblb=vdd, vgnd=0.0, q0=q0, **bench.params)
+    prm.update({k: v for k, v in getattr(plan, "tran", {}).items() if k in bench.params})   # plan timing
     for k, v in job.params:
         prm[k] = v
         if k == "vbl":
@@ -146,7 +147,8 @@ def run_job(job: Job, body: str, plan, rundir: Path, timeout=600):
     except subprocess.TimeoutExpired:
         reason_all = f"ngspice timeout after {timeout} s"
     bench = BENCHES[job.bench]
-    cond = dict(corner=job.corner, temp=job.temp, vdd=job.vdd, retention=plan.retention, **dict(job.params))
+    cond = dict(corner=job.corner, temp=job.temp, vdd=job.vdd, retention=plan.retention,
+                tran=getattr(plan, "tran", {}), **dict(job.params))
     if bench.vdd_independent:
         cond["vdd"] = plan.retention["vdd_start"]
     rows, curves = [], {}
@@ -186,6 +188,8 @@ def salted(jobs, bodies, plan):
             ctl = "".join(b.control("OUT", 1.2, plan, {"q0": 0.0, **{k: v for k, v in var.items() if k != "q0"}})
                           for var in b.variants.values())
             ver = f"v{b.version}" if b.version > 1 else ""
+            tim = {k: v for k, v in getattr(plan, "tran", {}).items() if k in b.params}
+            ver += repr(tim) if tim else ""   # plan timing (none: the same key as before it existed)
             dig[j.bench] = hashlib.sha1((bodies[j.bench] + ctl + repr(b.params) + ver).encode()).hexdigest()[:10]
     return [replace(j, salt=dig[j.bench]) for j in jobs]
 

@@ -52,7 +52,46 @@ def vmin_table(c, need):
     return pd.DataFrame(rows)
 
 
-def write_vmin_report(results, out_md):
+def cell_vmin(results, need):
+    """(curves, per-corner Vmin table) of one cell's vmin-plan results."""
+    df = pd.concat([pd.read_csv(r) for r in results], ignore_index=True)
+    c = curves(df[df.status == "ok"])
+    return c, vmin_table(c, need)
+
+
+def plot_comparison(cells, need, png):
+    """Vmin per corner of several cells side by side, and their limiting mu/sigma vs VDD."""
+    plt = pyplot()
+    fig, axs = plt.subplots(1, 2, figsize=(11, 3.8))
+    corners = ["tt", "ss", "ff", "sf", "fs"]
+    wd = 0.8 / len(cells)
+    for k, (label, (c, t)) in enumerate(cells.items()):
+        piv = t.pivot(index="corner", columns="op", values="vmin")
+        v = piv[[o for o in ("hold", "read", "write") if o in piv]].max(axis=1).reindex(corners)
+        x = np.arange(len(corners)) + (k - (len(cells) - 1) / 2) * wd
+        axs[0].bar(x, v.to_numpy(), wd, label=label)
+        for xi, vi in zip(x, v.to_numpy()):
+            if np.isfinite(vi):
+                axs[0].text(xi, vi + 0.01, f"{vi:.2f}", ha="center", fontsize=6)
+        lim = c[c.op != "write+assist"].groupby(["corner", "vdd"]).mu_over_sigma.min().reset_index()
+        for corner, ls in (("sf", "-"), ("fs", "--")):
+            g = lim[lim.corner == corner].sort_values("vdd")
+            axs[1].plot(g.vdd, g.mu_over_sigma, ls, marker="o", ms=3, color=f"C{k}", label=f"{label} {corner}")
+    axs[0].set_xticks(np.arange(len(corners)), corners)
+    axs[0].set_ylabel("cell Vmin, no assist (V)")
+    axs[0].set_title("Vmin per corner, 27 C (hold, read, write; mu/sigma >= %.2f)" % need, fontsize=9)
+    axs[1].axhline(need, color="k", ls=":", lw=0.8)
+    axs[1].set_xlabel("VDD (V)")
+    axs[1].set_ylabel("lowest mu/sigma of hold/read/write")
+    axs[1].set_ylim(bottom=min(0, axs[1].get_ylim()[0]))
+    for ax in axs:
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7)
+    return save(fig, png, dpi=75)
+
+
+def write_vmin_report(results, out_md, title="sram6t Vmin", plan="plans/vmin.yaml", compare=None,
+                      compare_label="reference cell", label=None):
     out_md = Path(out_md)
     df = pd.concat([pd.read_csv(r) for r in results], ignore_index=True)
     df = df[df.status == "ok"]
@@ -94,14 +133,33 @@ def write_vmin_report(results, out_md):
         ax.grid(alpha=0.3)
         ax.legend(fontsize=6, ncol=2)
     save(fig, out_md.with_name("vmin.png"), dpi=75)
-    L = ["# sram6t Vmin", "",
-         f"Produced by `make vmin` from {', '.join(f'`{r}`' for r in results)} (plans/vmin.yaml: 5 corners, 27 C, "
-         "VDD 0.4-1.2 V, 40 MC samples per point). Requirement: mu/sigma >= "
+    vs = sorted(df.vdd.dropna().unique())
+    L = [f"# {title}", "",
+         f"Produced from {', '.join(f'`{r}`' for r in results)} ({plan}: 5 corners, 27 C, "
+         f"VDD {vs[0]:g}-{vs[-1]:g} V, 40 MC samples per point). Requirement: mu/sigma >= "
          f"{need:.2f} (1 Mb, one failing die in a thousand, one-sided; statistics.required_sigma). "
          "Vmin is interpolated linearly between swept VDD points; write+assist has the column ground raised "
          "to 100 mV during the write.", "",
          _md_table(shown), "", "Limiting operation (lowest mu/sigma, without assist) per VDD and corner:", "",
          _md_table(lim), "", "![Vmin](vmin.png)", "",
          "Mean margin and mu/sigma vs VDD at tt, sf and fs (dotted: the requirement).", ""]
+    if compare:
+        ref = cell_vmin(compare, need)
+        me = label or title.split()[0]
+        png = plot_comparison({me: (c, t), compare_label: ref}, need, out_md.with_name("vmin_compare.png"))
+        rows = []
+        for corner in ["tt", "ss", "ff", "sf", "fs"]:
+            r = dict(corner=corner)
+            for lab, tt in ((me, t), (compare_label, ref[1])):
+                g = tt[(tt.corner == corner) & tt.op.isin(["hold", "read", "write"])]
+                w = g.loc[g.vmin.idxmax()] if g.vmin.notna().all() and len(g) else None
+                r[f"{lab} Vmin"] = f"{w.vmin:.3f} V ({w.op})" if w is not None else "> max swept"
+            rows.append(r)
+        L += [f"## Beside {compare_label}", "",
+              f"The same plan and Vmin definition on {', '.join(f'`{r}`' for r in compare)}; cell Vmin without "
+              "assist and the operation that sets it:", "", _md_table(pd.DataFrame(rows)), "",
+              f"![Vmin comparison]({Path(png).name})", "",
+              "Left: cell Vmin per corner; right: the lowest mu/sigma of hold, read and write vs VDD at sf and fs.",
+              ""]
     out_md.write_text("\n".join(L) + "\n")
     return out_md

@@ -31,11 +31,30 @@ from bitcellmargins.characterize import characterize
 df = characterize("cells/sram6t/sram6t.sch", "plans/quick.yaml", "build/sram6t")   # a pandas DataFrame
 ```
 
+Sign-off of a cell from its three inputs (layout script -> GDS, the kit's full DRC deck, LVS
+against the schematic, kpex extraction, the plan on the schematic and on the extracted cell, the
+spec on both, a datasheet with both side by side; `make signoff-<cell>` for cells/<cell>/):
+
+```
+.venv/bin/bitcellmargins signoff --schematic cells/sram6t_lv/sram6t_lv.sch --layout cells/sram6t_lv/layout.py \
+    --plan plans/sram6t_lv_signoff.yaml --spec cells/sram6t_lv/spec.yaml --out build/signoff-sram6t_lv \
+    --kpex build/pexvenv/bin/kpex
+```
+
+The layout script is called as `$PYTHON_EXE layout.py OUT.gds` and must write a top cell named as
+the schematic's subcircuit; the schematic must be a 6T-style cell (the ports above, 4 NMOS, 2 PMOS).
+Errors name the file and the field (no top cell, pins differing from the schematic, not a 6T cell).
+Exit status 0 signed off, 1 a physical step failed, 2 bad input, 3 a spec row failed that
+NOT_MET.md does not list. The transient-write timing and the retention start come from the plan
+(`tran: {tpre, tw, tr}`, `retention: {vdd_start, ...}`).
+
 ## Layout
 
 | path | what |
 |---|---|
 | `cells/sram6t/` | the 6T cell: `sram6t.sch/.sym`, `spec.yaml`, `hand_analysis.md`, `datasheet.md` (sign-off) |
+| `cells/sram6t_lv/` | the 0.9 V cell: schematic, symbol, `layout.py`, `spec.yaml`, `gate.yaml`, `hand_analysis.md`, `datasheet.md`, `vmin.md` |
+| `cells/<block>/physical.yaml` | options of the generic physical steps (views, LVS flags, extracted views) |
 | `benches/` | xschem DC benches around the cell symbol (`*.sch`) and the ngspice control snippet of one sample (`*.ctl`) |
 | `plans/` | `quick.yaml` (CI-sized), `signoff.yaml` (5 corners x -40/27/125 C x 1.08/1.2/1.32 V x 40 MC, low-VDD series to 0.6 V) |
 | `src/bitcellmargins/` | `plan` (YAML validation), `netlist` (xschem), `simulate` (ngspice runner), `benches`, `metrics` (pure functions), `statistics`, `datasheet`, `cli` |
@@ -69,6 +88,7 @@ a sample that fails is a row with `status=error` and its reason.
 | block | folder | datasheet / reports |
 |---|---|---|
 | 6T cell | `cells/sram6t/` | `datasheet.md` (sign-off, schematic and extracted), `hand_analysis.md`, `spec.yaml`, `vmin.md`, `supply.md`, `reports/{drc,lvs,pex,highsigma}` |
+| 6T cell for 0.9 V | `cells/sram6t_lv/` | `datasheet.md` (generic sign-off, schematic and extracted), `hand_analysis.md`, `spec.yaml`, `vmin.md` (beside the 1.2 V cell's), `reports/{drc,lvs,pex}` |
 | column periphery, word-line driver | `cells/periphery/` | `reports/{drc,lvs}.txt` |
 | 16x16 array | `cells/array16x16/` | `datasheet.md` (patterns, transient write), `reports/{drc,lvs,pex}.txt` |
 | assist neighbour (raised VGND, NMOS precharge) | `cells/assist/` | `datasheet.md` |
@@ -79,7 +99,10 @@ a sample that fails is a row with `status=error` and its reason.
 |---|---|---|
 | `make` | install, characterise the default cell on `plans/quick.yaml` | ~1 min |
 | `make test` | the test suite (CI) | ~6 min (8 cores, loaded); plan ~15 min on 2 |
-| `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array | ~2 min |
+| `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array, assist, 0.9 V cell | ~6 min |
+| `make drc-<block>` / `lvs-<block>` / `pex-<block>` / `layout-<block>` | the generic physical steps of cells/<block>/ (`bitcellmargins physical`) | <1 min each |
+| `make signoff-<cell>` | generic sign-off of cells/<cell>/ on `plans/<cell>_signoff.yaml` -> `cells/<cell>/datasheet.md` | ~3 h on 2 workers (sram6t_lv) |
+| `make hand-analysis-lv` / `make vmin-lv` | sizing of the 0.9 V cell; its Vmin beside the 1.2 V cell's | ~60 min / ~15 min |
 | `make pex` | klayout-pex (own Python 3.12 venv) RC/CC extraction of the cell, assist blocks and the flattened array | ~12 min |
 | `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~30 min |
 | `make assist` | VGND and VBL sweeps x 40 MC, drawn-block levels -> `cells/assist/datasheet.md` | ~6 min |
