@@ -422,11 +422,84 @@ REF_READ = ("fs", 125, 0.81)
 N_MC_MODEL = 200
 
 
+DOC = ROOT / "cells" / "sram6t_lv" / "hand_analysis.md"
+BEGIN, END = "<!-- simulated:begin -->", "<!-- simulated:end -->"
+
+
+def compare(results, doc=DOC, predicted=OUT_CSV):
+    """Fill section 10 of hand_analysis.md (between the markers): predicted (predicted.csv)
+    against simulated (a sign-off results.csv, schematic view, 0.81-0.99 V)."""
+    import pandas as pd
+    pr = pd.read_csv(predicted)
+    df = pd.concat([pd.read_csv(r) for r in results], ignore_index=True)
+    df = df[(df.view == "schematic") & (df.status == "ok")]
+    rng = df[df.vdd.isna() | df.vdd.round(3).isin(VDDS)]
+    nom = rng[rng["sample"] == 0]
+
+    def p(sec, q, cond=None, how=min):
+        g = pr[(pr.section == sec) & (pr.quantity == q)]
+        if cond is not None:
+            g = g[g.condition == cond]
+        return how(g.value)
+
+    def worst(m, how=min, d=nom):
+        g = d.dropna(subset=[m])
+        r = g.loc[g[m].idxmin()] if how is min else g.loc[g[m].idxmax()]
+        vdd = "" if pd.isna(r.vdd) else f" {r.vdd:g} V"
+        return float(r[m]), f"{r.corner} {r.temp:g} C{vdd}"
+
+    def mos(m):
+        mc = rng[rng["sample"] > 0].dropna(subset=[m])
+        g = mc.groupby(["corner", "temp", "vdd"])[m].agg(["mean", "std", "count"])
+        g["r"] = g["mean"] / g["std"]
+        k = g.r.idxmin()
+        return g.loc[k], f"{k[0]} {k[1]:g} C {k[2]:g} V"
+    # the chosen candidate: the one whose area is the chosen cell's (section 8)
+    tag = next(c for c in pr[pr.section == 1].condition.unique()
+               if abs(p(1, "cand_area", c) - p(8, "area")) < 1e-6)
+    rows = []
+
+    def add(metric, stat, pred, sim, unit="mV"):
+        f = (lambda v: f"{v * 1e3:.0f} mV") if unit == "mV" else (lambda v: f"{v * 1e12:.3g} pA") \
+            if unit == "pA" else (lambda v: f"{v:.2f}")
+        rows.append(f"| {metric} | {stat} | {f(pred) if isinstance(pred, float) else pred} | "
+                    f"{f(sim[0])} ({sim[1]}) |")
+    add("read_snm", "worst, 0.81-0.99 V", p(2, "read_snm"), worst("read_snm"))
+    add("hold_snm", "worst", p(2, "hold_snm"), worst("hold_snm"))
+    add("wnm", "worst", p(2, "wnm"), worst("wnm"))
+    add("wnm", "sf -40 C 0.81 V", p(2, "wnm", "sf -40 0.81"),
+        (float(nom[(nom.corner == "sf") & (nom.temp == -40) & (nom.vdd.round(2) == 0.81)].wnm.dropna().iloc[0]),
+         "nominal"))
+    add("vcell_rm", "worst", p(3, "vcell_rm"), worst("vcell_rm"))
+    add("drv", "worst, nominal", p(3, "drv", how=max), worst("drv", max))
+    for c in ("tt", "ff"):
+        g = nom[(nom.corner == c) & (nom.temp == 27) & (nom.vdd.round(2) == 0.9)].leak_total.dropna()
+        add("leak_total", f"{c} 27 C 0.9 V", p(3, "leak", f"{c} 27"), (float(g.iloc[0]), "nominal"), "pA")
+    add("tw_margin", "worst", f"~ trip {p(3, 'vtrip') * 1e3:.0f} mV", worst("tw_margin"))
+    for m, q, label in (("read_snm", "read", "read"), ("wnm", "write", "write")):
+        st, at = mos(m)
+        rows.append(f"| {m} mu/sigma | worst, 40 MC | {p(1, f'cand_{q}_cal', tag):.1f} (calibrated) | "
+                    f"{st.r:.2f} (mu {st['mean'] * 1e3:.0f} mV, sigma {st['std'] * 1e3:.1f} mV, n={int(st['count'])}, "
+                    f"{at}) |")
+    table = ["| metric | condition / statistic | predicted | simulated (kit run, where) |", "|---|---|---|---|", *rows,
+             "", f"Simulated: {', '.join(f'`{Path(r).name}`' for r in results)} (schematic view, 5 corners x "
+             "-40/27/125 C x 0.81/0.9/0.99 V, nominal devices and 40 MC samples per condition); predicted: "
+             "`build/hand_analysis_lv/predicted.csv`. Filled by `tools/hand_model_lv.py --compare`."]
+    text = Path(doc).read_text()
+    a, b = text.index(BEGIN) + len(BEGIN), text.index(END)
+    Path(doc).write_text(text[:a] + "\n" + "\n".join(table) + "\n" + text[b:])
+    print("\n".join(table))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--choose", default=None, help="force a size PD_W,PG_W,PU_L (um); default: the smallest "
                     "candidate meeting the target")
+    ap.add_argument("--compare", nargs="+", default=None, metavar="RESULTS_CSV",
+                    help="fill hand_analysis.md sec 10 from sign-off results instead of running the model")
     a = ap.parse_args(argv)
+    if a.compare:
+        return compare(a.compare)
     tabs, _ = build_tables()
     mm = mismatch_params()
     res = []

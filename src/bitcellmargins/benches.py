@@ -136,7 +136,10 @@ def parse_retention(d, seed, cond, var):
     for xa, aa, xb, bb in zip(np.split(x1, cut1), np.split(b, cut1), np.split(x2, cut2), np.split(a, cut2)):
         n = min(len(xa), len(xb))
         vr.append(xa[n - 1])
-        snm.append(m.snm(xa[:n], aa[:n], bb[:n]))
+        try:
+            snm.append(m.snm(xa[:n], aa[:n], bb[:n]))
+        except ValueError:      # both curves on one side of the diagonal: one state only (no lobe)
+            snm.append(0.0)
     vr, snm = np.array(vr), np.array(snm)
     expected = int(round((r["vdd_start"] - r["vdd_stop"]) / r["resolution"])) + 1
     if len(vr) != expected:
@@ -224,7 +227,7 @@ BENCHES = {b.name: b for b in [
           description="WL-sweep write margin"),
     Bench("vcell_rm", "vcell_rm", parse_vcell, STATES, {"vcell_rm": "min"}, version=2,
           description="VCELL-sweep read margin"),
-    Bench("retention", "retention", parse_retention, vdd_independent=True,
+    Bench("retention", "retention", parse_retention, vdd_independent=True, version=2,
           description="Hold SNM vs supply and data retention voltage"),
     Bench("leakage", "leakage", parse_leakage, STATES,
           {"leak_vdd": "max", "leak_bl": "max", "leak_total": "max"}, description="Hold leakage"),
