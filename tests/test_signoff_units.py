@@ -120,3 +120,36 @@ def test_block_config_errors(tmp_path):
 
 def test_every_bench_known():
     assert "tran_write" in BENCHES and set(BENCHES["tran_write"].params) == {"tpre", "tw", "tr"}
+
+
+def test_vcell_metastable_landing(tmp_path):
+    """Found by the second cell: a VCELL sweep whose DC solution lands on the metastable
+    point (q = qb, the state lost without the nodes crossing) after a current drop below
+    the single-step threshold was read as 'no upset' (margin = VDD).  The upset is where
+    the nodes meet (separation < 1 mV): here 0.63 V, margin 0.36 V."""
+    from bitcellmargins.benches import parse_vcell
+    from bitcellmargins.metrics import separation_collapse
+    x = np.round(np.arange(0.99, -0.001, -0.005), 3)
+    up = x > 0.632
+    i = np.where(up, -(5e-6 + 19e-6 * (x - 0.66) / 0.33), -0.256e-6)
+    q = np.where(up, 0.113 + 0.5 * (0.99 - x), 0.462)
+    qb = np.where(up, x, 0.462)
+    np.savetxt(tmp_path / "vc_0", np.c_[x, i, x, q, x, qb])
+    assert separation_collapse(x, q, qb) == pytest.approx(0.63)
+    assert np.isnan(separation_collapse(x, q, q + 0.1))
+    m, _ = parse_vcell(tmp_path, 0, dict(vdd=0.99), "q0")
+    assert m["vcell_rm"] == pytest.approx(0.36, abs=1e-9)
+
+
+def test_vcell_wobble_after_meeting(tmp_path):
+    """Once the nodes have met at the metastable point their difference wobbles around 0
+    (nV): a sign change there is no upset; the upset is where they met (0.545 V here)."""
+    from bitcellmargins.benches import parse_vcell
+    x = np.round(np.arange(0.81, -0.001, -0.005), 3)
+    up = x > 0.547
+    i = np.where(up, -(1e-6 + 9e-6 * (x - 0.55) / 0.26), -0.013e-6)
+    q = np.where(up, 0.081 + 0.6 * (0.81 - x), 0.3784)
+    qb = np.where(up, x, 0.3784 + 1e-9 * np.sin(np.arange(len(x))))
+    np.savetxt(tmp_path / "vc_0", np.c_[x, i, x, q, x, qb])
+    m, _ = parse_vcell(tmp_path, 0, dict(vdd=0.81), "q0")
+    assert m["vcell_rm"] == pytest.approx(0.81 - 0.545, abs=1e-9)

@@ -464,18 +464,18 @@ def compare(results, doc=DOC, predicted=OUT_CSV):
             if unit == "pA" else (lambda v: f"{v:.2f}")
         rows.append(f"| {metric} | {stat} | {f(pred) if isinstance(pred, float) else pred} | "
                     f"{f(sim[0])} ({sim[1]}) |")
-    add("read_snm", "worst, 0.81-0.99 V", p(2, "read_snm"), worst("read_snm"))
-    add("hold_snm", "worst", p(2, "hold_snm"), worst("hold_snm"))
-    add("wnm", "worst", p(2, "wnm"), worst("wnm"))
+    add("read_snm", "worst nominal, 0.81-0.99 V", p(2, "read_snm"), worst("read_snm"))
+    add("hold_snm", "worst nominal", p(2, "hold_snm"), worst("hold_snm"))
+    add("wnm", "worst nominal", p(2, "wnm"), worst("wnm"))
     add("wnm", "sf -40 C 0.81 V", p(2, "wnm", "sf -40 0.81"),
         (float(nom[(nom.corner == "sf") & (nom.temp == -40) & (nom.vdd.round(2) == 0.81)].wnm.dropna().iloc[0]),
          "nominal"))
-    add("vcell_rm", "worst", p(3, "vcell_rm"), worst("vcell_rm"))
+    add("vcell_rm", "worst nominal", p(3, "vcell_rm"), worst("vcell_rm"))
     add("drv", "worst, nominal", p(3, "drv", how=max), worst("drv", max))
     for c in ("tt", "ff"):
         g = nom[(nom.corner == c) & (nom.temp == 27) & (nom.vdd.round(2) == 0.9)].leak_total.dropna()
         add("leak_total", f"{c} 27 C 0.9 V", p(3, "leak", f"{c} 27"), (float(g.iloc[0]), "nominal"), "pA")
-    add("tw_margin", "worst", f"~ trip {p(3, 'vtrip') * 1e3:.0f} mV", worst("tw_margin"))
+    add("tw_margin", "worst nominal", f"~ trip {p(3, 'vtrip') * 1e3:.0f} mV", worst("tw_margin"))
     for m, q, label in (("read_snm", "read", "read"), ("wnm", "write", "write")):
         st, at = mos(m)
         rows.append(f"| {m} mu/sigma | worst, 40 MC | {p(1, f'cand_{q}_cal', tag):.1f} (calibrated) | "

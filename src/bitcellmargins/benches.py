@@ -116,9 +116,13 @@ def parse_vcell(d, seed, cond, var):
     up = m.step_collapse(x, i)
     if not np.isfinite(up):
         # no single-step collapse (at a low supply or a cold slow-NMOS corner the
-        # current fades): the upset is where the stored nodes cross, else where
-        # the current falls over a few steps
-        up = m.first_flip(x, q, qb)
+        # current fades): the upset is where the stored nodes cross, or where they
+        # meet at the metastable point (the DC solution then stays there), else
+        # where the current falls over a few steps
+        # (the sweep runs down from VDD: the first of the two events is the higher VCELL;
+        # once the nodes have met, their difference only wobbles around 0)
+        flips = [v for v in (m.first_flip(x, q, qb), m.separation_collapse(x, q, qb)) if np.isfinite(v)]
+        up = max(flips) if flips else np.nan
     if not np.isfinite(up):
         up = m.step_collapse(x, i, window=VCELL_WINDOW)
     rm = vdd - up if np.isfinite(up) else vdd
@@ -225,7 +229,7 @@ BENCHES = {b.name: b for b in [
           {"blsweep_wm": "min", "blsweep_flip": "min"}, description="BL-sweep write margin"),
     Bench("wlsweep_wm", "wlsweep_wm", parse_wlsweep, STATES, {"wlsweep_wm": "min"},
           description="WL-sweep write margin"),
-    Bench("vcell_rm", "vcell_rm", parse_vcell, STATES, {"vcell_rm": "min"}, version=2,
+    Bench("vcell_rm", "vcell_rm", parse_vcell, STATES, {"vcell_rm": "min"}, version=4,
           description="VCELL-sweep read margin"),
     Bench("retention", "retention", parse_retention, vdd_independent=True, version=2,
           description="Hold SNM vs supply and data retention voltage"),

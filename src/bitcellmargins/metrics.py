@@ -218,6 +218,15 @@ def first_flip(x, q, qb):
     return float(x[k] + t * (x[k + 1] - x[k]))
 
 
+def separation_collapse(x, q, qb, tol=1e-3):
+    """x (sweep order) where the stored nodes first come within ``tol`` of each other
+    (a DC sweep that lands on the metastable point q = qb has lost the state without
+    the nodes crossing); NaN if they never do."""
+    d = np.abs(np.asarray(q, float) - np.asarray(qb, float))
+    k = np.nonzero(d < tol)[0]
+    return float(np.asarray(x, float)[k[0]]) if len(k) else np.nan
+
+
 def retention_voltage(vdd, hold_snm, resolution):
     """Lowest VDD of an increasing grid above which the hold SNM stays > 0.
 

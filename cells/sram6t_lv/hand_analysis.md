@@ -144,8 +144,35 @@ No limit is looser than the brief's figure scaled with VDD.
 
 ## 10. Predicted vs simulated
 
-Simulated: `make signoff-sram6t_lv` (`cells/sram6t_lv/datasheet.md`, schematic and extracted).
+Simulated: `make signoff-sram6t_lv` (`cells/sram6t_lv/datasheet.md`, schematic and extracted), then
+`python tools/hand_model_lv.py --compare build/signoff-sram6t_lv/results.csv`.
 
 <!-- simulated:begin -->
-(filled from the sign-off run)
+| metric | condition / statistic | predicted | simulated (kit run, where) |
+|---|---|---|---|
+| read_snm | worst nominal, 0.81-0.99 V | 111 mV | 123 mV (fs 125 C 0.81 V) |
+| hold_snm | worst nominal | 300 mV | 300 mV (ff 125 C 0.81 V) |
+| wnm | worst nominal | 363 mV | 352 mV (ff 125 C 0.81 V) |
+| wnm | sf -40 C 0.81 V | 363 mV | 354 mV (nominal) |
+| vcell_rm | worst nominal | 210 mV | 213 mV (fs 125 C 0.81 V) |
+| drv | worst, nominal | 115 mV | 120 mV (sf -40 C) |
+| leak_total | tt 27 C 0.9 V | 9.73 pA | 11.3 pA (nominal) |
+| leak_total | ff 27 C 0.9 V | 100 pA | 106 pA (nominal) |
+| tw_margin | worst nominal | ~ trip 402 mV | 360 mV (ss -40 C 0.81 V) |
+| read_snm mu/sigma | worst, 40 MC | 9.2 (calibrated) | 9.46 (mu 110 mV, sigma 11.7 mV, n=40, fs 125 C 0.81 V) |
+| wnm mu/sigma | worst, 40 MC | 9.4 (calibrated) | 9.00 (mu 337 mV, sigma 37.4 mV, n=40, sf -40 C 0.81 V) |
+
+Simulated: `results.csv` (schematic view, 5 corners x -40/27/125 C x 0.81/0.9/0.99 V, nominal devices and 40 MC samples per condition); predicted: `build/hand_analysis_lv/predicted.csv`. Filled by `tools/hand_model_lv.py --compare`.
 <!-- simulated:end -->
+
+Agreement: nominal margins within 12 mV (read SNM 12 mV pessimistic: no body effect on the access
+device in the model), the calibrated MC within 5 % (read 9.2 vs 9.46, write 9.4 vs 9.00). Two
+expectations of sections 4-5 did not hold: the VCELL margin came out as the model predicted (213
+against 210 mV, not the ~160 mV the 1.2 V cell's model error suggested) and the DRV 5 mV above it
+(120 mV at sf -40 C). Every limit of section 9 holds with the margins of the datasheet; none was
+changed after the run. The worst transient-write margin over the MC samples is 180 mV (ss -40 C
+0.81 V, sample 7; limit 90 mV). The extracted cell (kpex RC, nominal devices) moves every DC margin
+by at most 7.5 mV (VCELL margin, one and a half 5 mV sweep steps) and lowers the transient write
+margin by up to 53 mV (sf -40 C 0.81 V: the extracted bit-line and storage-node capacitance slow the
+write; 316 mV worst, limit 90 mV).
+
