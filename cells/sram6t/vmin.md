@@ -1,6 +1,6 @@
 # sram6t Vmin
 
-Produced by `make vmin` from `build/vmin/results.csv` (plans/vmin.yaml: 5 corners, 27 C, VDD 0.4-1.2 V, 40 MC samples per point). Requirement: mu/sigma >= 6.01 (1 Mb, one failing die in a thousand, one-sided; statistics.required_sigma). Vmin is interpolated linearly between swept VDD points; write+assist has the column ground raised to 100 mV during the write.
+Produced from `build/vmin/results.csv` (plans/vmin.yaml: 5 corners, 27 C, VDD 0.4-1.2 V, 40 MC samples per point). Requirement: mu/sigma >= 6.01 (1 Mb, one failing die in a thousand, one-sided; statistics.required_sigma). Vmin is interpolated linearly between swept VDD points; write+assist has the column ground raised to 100 mV during the write.
 
 | corner | hold | read | write | write+assist | cell Vmin (no assist) | cell Vmin (write assist) |
 |---|---|---|---|---|---|---|

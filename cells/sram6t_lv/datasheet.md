@@ -179,5 +179,5 @@ Margins and mu/sigma vs VDD (IBM Fig 13-16)
 
 ## Related reports
 
-[hand_analysis.md](hand_analysis.md) · [reports/pex.txt](reports/pex.txt) · [reports/drc.txt](reports/drc.txt) · [reports/lvs.txt](reports/lvs.txt)
+[hand_analysis.md](hand_analysis.md) · [vmin.md](vmin.md) · [reports/pex.txt](reports/pex.txt) · [reports/drc.txt](reports/drc.txt) · [reports/lvs.txt](reports/lvs.txt)
 

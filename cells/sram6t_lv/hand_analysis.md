@@ -176,3 +176,8 @@ by at most 7.5 mV (VCELL margin, one and a half 5 mV sweep steps) and lowers the
 margin by up to 53 mV (sf -40 C 0.81 V: the extracted bit-line and storage-node capacitance slow the
 write; 316 mV worst, limit 90 mV).
 
+
+Vmin (`make vmin-lv`, `vmin.md`: 27 C, 40 MC, mu/sigma >= 6.01 without assist): 0.707 V at sf (write
+limits) against 0.936 V for the 1.2 V cell; tt 0.572 V (0.709 V), ss 0.657 V (0.749 V), ff 0.510 V
+(0.663 V), fs 0.533 V (0.640 V, read). The 0.81 V end of the operating range is above every corner's
+Vmin by 0.10 V or more. Cost: +23.5 % area (4.928 against 3.990 um2).
