@@ -274,6 +274,24 @@ def run_pex(gds, top, lvsnet, outdir, tools: Tools, mode="RC", timeout=3600):
     return net
 
 
+def c_per_net(text) -> dict:
+    """Total capacitance (F) per net of a converted extracted netlist: every C element
+    counted on both of its nets; sub-nodes (``Q_P1_GatPoly``) belong to their net."""
+    unit = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+    out = {}
+    for ln in text.splitlines():
+        t = ln.split()
+        if len(t) < 4 or not t[0][:1] in "cC":
+            continue
+        m = re.match(r"^([0-9.eE+-]+)([fapn]?)", t[3])
+        if not m:
+            continue
+        v = float(m.group(1)) * unit.get(m.group(2).lower(), 1.0)
+        for n in {t[1].split("_")[0], t[2].split("_")[0]}:
+            out[n] = out.get(n, 0.0) + v
+    return out
+
+
 def is_bitcell(ports) -> bool:
     return {p.upper() for p in ports} == set(PORTS)
 
@@ -428,12 +446,16 @@ class Block:
                 to_ngspice(run_pex(self._gds_of(t), t, nets[t], pd, self.tools, mode="CC"),
                            pd / f"{t}_extracted_cc.spice", block=not is_bitcell(ports))
             head = next((ln[2:] for ln in out.read_text().splitlines()[:6] if re.search(r"\d+ C", ln)), "")
+            cn = c_per_net(out.read_text())
             res.append(Result("pex", t, True, f"{t:<16s} kpex LVS=MATCH  time={time.time() - t0:.0f}s  "
-                                              f"{head.strip()} -> {_rel(out)}"))
+                                              f"{head.strip()} -> {_rel(out)}\n"
+                                              f"       total C per net (fF): "
+                                              + "  ".join(f"{n} {c * 1e15:.2f}" for n, c in sorted(cn.items()))))
         if tops:
             notes = self.reports / "pex_notes.md"
+            ver = run([self.tools.kpex, "--version"], self.tools, timeout=120).stdout.strip().splitlines()
             self._report("pex", res, [
-                f"tool : kpex ({_rel(self.tools.kpex)}), 2.5D engine, --mode RC{' (and CC)' if self.cfg.get('pex_cc') else ''}, --threads {self.tools.pex_threads}; "
+                f"tool : {ver[-1] if ver else 'kpex'} ({_rel(self.tools.kpex)}), 2.5D engine, --mode RC{' (and CC)' if self.cfg.get('pex_cc') else ''}, --threads {self.tools.pex_threads}; "
                 "its own KLayout LVS must match",
                 "conv : bitcellmargins.extracted (MOS -> kit model subcircuits, R/C kept; bit-cell mode names "
                 "ports BL BLB WL VDD VSS VNW VSUB and the storage nets Q/QB)"],
