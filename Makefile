@@ -58,6 +58,11 @@ hand-compare: $(STAMP)
 -include mk/array.mk
 -include mk/assist.mk
 -include mk/signoff.mk
+-include mk/gate.mk
+-include mk/faults.mk
+-include mk/nbl.mk
+-include mk/runner.mk
+-include mk/views.mk
 
 clean:
 	rm -rf build

@@ -51,16 +51,34 @@ def _butterfly(d, seed, vdd, prefix=""):
     return x1, q_of_qb, qb_of_q
 
 
+FINE_STEP = 0.001   # V: butterflies swept coarser are interpolated (PCHIP) to this grid
+
+
+def squares(v, a, b):
+    """Lobe squares of a butterfly sampled on the sweep grid ``v``.  A grid
+    coarser than FINE_STEP is first interpolated to it with monotone cubic
+    (PCHIP) curves: on 1 mV reference sweeps subsampled to 10 mV this is within
+    0.03 mV of the 1 mV result where straight lines between points are 0.35 mV
+    off (at 20 mV: 0.33 mV vs 1.4 mV; tools/bench_runner.py checks it per run)."""
+    step = (v[-1] - v[0]) / max(len(v) - 1, 1)
+    if step > FINE_STEP * 1.001 and len(v) >= 3:
+        from scipy.interpolate import PchipInterpolator
+        k = int(np.ceil(step / FINE_STEP))
+        f = np.linspace(v[0], v[-1], (len(v) - 1) * k + 1)
+        v, a, b = f, PchipInterpolator(v, a)(f), PchipInterpolator(v, b)(f)
+    return m.butterfly_squares(v, a, b)
+
+
 def parse_hold(d, seed, cond, var):
     v, a, b = _butterfly(d, seed, cond["vdd"])
-    s1, s2 = m.butterfly_squares(v, a, b)
+    s1, s2 = squares(v, a, b)
     return {"hold_snm": min(s1, s2), "hold_snm_q1": s1, "hold_snm_q0": s2}, {"vin": v, "q": a, "qb": b}
 
 
 def parse_read(d, seed, cond, var):
     vdd = cond["vdd"]
     v, a, b = _butterfly(d, seed, vdd)
-    s1, s2 = m.butterfly_squares(v, a, b)
+    s1, s2 = squares(v, a, b)
     return ({"read_snm": min(s1, s2), "read_snm_q1": s1, "read_snm_q0": s2,
              # read-0 level: node voltage of a side holding 0 with the other at VDD
              "vread0_l": float(a[-1]), "vread0_r": float(b[-1]),
@@ -72,8 +90,8 @@ def parse_write(d, seed, cond, var):
     vdd = cond["vdd"]
     v, a0, b0 = _butterfly(d, seed, vdd, "w0")
     _, a1, b1 = _butterfly(d, seed, vdd, "w1")
-    w0 = -m.butterfly_squares(v, a0, b0)[0]   # writing 0 into Q removes the Q=1 lobe
-    w1 = -m.butterfly_squares(v, a1, b1)[1]   # writing 0 into QB removes the Q=0 lobe
+    w0 = -squares(v, a0, b0)[0]   # writing 0 into Q removes the Q=1 lobe
+    w1 = -squares(v, a1, b1)[1]   # writing 0 into QB removes the Q=0 lobe
     return ({"wnm": min(w0, w1), "wnm_w0q": w0, "wnm_w0qb": w1,
              "vwrite0_l": float(a0[0]), "vwrite0_r": float(b1[0])},
             {"vin": v, "q_w0": a0, "qb_w0": b0, "q_w1": a1, "qb_w1": b1})
@@ -113,6 +131,11 @@ def parse_wlsweep(d, seed, cond, var):
 def parse_vcell(d, seed, cond, var):
     vdd = cond["vdd"]
     x, i, q, qb = _sweep_flip(d, "vc", seed, vdd, 0, "vcell")
+    # the stored state (variant q0: Q = 0, q1: Q = 1) already lost at VCELL = VDD:
+    # the cell is read-unstable at the full supply, no margin (never the best value)
+    held = (q - qb) * (1 if var == "q1" else -1) > VCELL_LOST
+    if not held[0]:
+        return {"vcell_rm": 0.0}, {"vcell": x, "i": i, "q": q, "qb": qb}
     up = m.step_collapse(x, i)
     if not np.isfinite(up):
         # no single-step collapse (at a low supply or a cold slow-NMOS corner the
@@ -125,6 +148,12 @@ def parse_vcell(d, seed, cond, var):
         up = max(flips) if flips else np.nan
     if not np.isfinite(up):
         up = m.step_collapse(x, i, window=VCELL_WINDOW)
+    if not np.isfinite(up) and not held.all():
+        # the nodes come close without crossing or meeting within 1 mV (a symmetric
+        # cell ends near metastable): the state is lost at the first point where
+        # they are closer than VCELL_LOST
+        up = float(x[np.argmin(held)])
+    # no upset down to VCELL = 0 with the state held throughout: the whole supply
     rm = vdd - up if np.isfinite(up) else vdd
     return ({"vcell_rm": rm},
             {"vcell": x, "i": i, "q": q, "qb": qb})
@@ -137,9 +166,13 @@ def parse_retention(d, seed, cond, var):
     cut1 = np.nonzero(np.diff(x1) < 0)[0] + 1
     cut2 = np.nonzero(np.diff(x2) < 0)[0] + 1
     vr, snm = [], []
-    for xa, aa, xb, bb in zip(np.split(x1, cut1), np.split(b, cut1), np.split(x2, cut2), np.split(a, cut2)):
+    for k, (xa, aa, xb, bb) in enumerate(zip(np.split(x1, cut1), np.split(b, cut1), np.split(x2, cut2),
+                                              np.split(a, cut2))):
         n = min(len(xa), len(xb))
-        vr.append(xa[n - 1])
+        # the supply of block k is the grid point vdd_start - k * resolution (the .ctl
+        # loop), not the last point of its butterfly sweep: ngspice ends the 0..V
+        # sweep one step short when V/npts rounds up (0.1388 V for the 0.14 V point)
+        vr.append(round(r["vdd_start"] - k * r["resolution"], 9))
         try:
             snm.append(m.snm(xa[:n], aa[:n], bb[:n]))
         except ValueError:      # both curves on one side of the diagonal: one state only (no lobe)
@@ -177,7 +210,14 @@ def parse_tran_write(d, seed, cond, var):
     vbl_end = float(np.interp(t_f, t, bl))
     flip = m.crossing(t, q - qb, 0.0, direction=-1)
     written = bool(q[-1] < qb[-1])
-    return ({"tw_margin": vtrip - vbl_end, "tw_vtrip": vtrip, "tw_vbl_end": vbl_end,
+    # the write must have flipped the cell by the end of its window: a cell still
+    # holding its old value when the word line falls failed, whatever the bit line
+    # did; its margin is minus the node separation left, V(Q) - V(QB) at the fall
+    in_window = len(flip) > 0 and flip[0] <= t_f
+    margin = vtrip - vbl_end if in_window else -float(np.interp(t_f, t, q - qb))
+    if not in_window:
+        margin = min(margin, -1e-3)     # a node separation of ~0 is a failure too
+    return ({"tw_margin": margin, "tw_vtrip": vtrip, "tw_vbl_end": vbl_end,
              "tw_window": t_f - t_r if np.isfinite(t_r) else 0.0,
              "tw_time_to_flip": float(flip[0]) - t_r if len(flip) and np.isfinite(t_r) else np.nan,
              "tw_written": float(written)},
@@ -186,6 +226,7 @@ def parse_tran_write(d, seed, cond, var):
 
 BL_MIN = -0.3     # V, lowest bit-line voltage of the BL sweep
 VCELL_WINDOW = 4  # steps (20 mV): the collapse window when no single step shows it
+VCELL_LOST = 0.05  # V: stored nodes closer than this hold no value (the supply benches' upset criterion)
 WL_MAX = 1.5      # x VDD, highest word-line voltage of the WL sweep
 
 
@@ -221,23 +262,25 @@ STATES = {"q0": {"q0": 0.0}, "q1": {"q0": "vdd"}}
 # (the write window, from cells/periphery/hand_analysis.md), edges tr
 TRAN = {"tpre": 0.5e-9, "tw": 0.3e-9, "tr": 20e-12, "tstep": 2e-12}
 BENCHES = {b.name: b for b in [
-    Bench("hold_butterfly", "butterfly", parse_hold, description="Hold butterfly and hold SNM"),
-    Bench("read_butterfly", "butterfly", parse_read, description="Read butterfly and read SNM"),
-    Bench("write_butterfly", "write_butterfly", parse_write, description="Write butterflies (both sides) and WNM"),
+    Bench("hold_butterfly", "butterfly", parse_hold, version=3, description="Hold butterfly and hold SNM"),
+    Bench("read_butterfly", "butterfly", parse_read, version=3, description="Read butterfly and read SNM"),
+    Bench("write_butterfly", "write_butterfly", parse_write, version=3,
+          description="Write butterflies (both sides) and WNM"),
     Bench("ncurve", "ncurve", parse_ncurve, description="N-curve: SVNM, SINM, WTV, WTI"),
     Bench("blsweep_wm", "blsweep_wm", parse_blsweep, STATES,
           {"blsweep_wm": "min", "blsweep_flip": "min"}, description="BL-sweep write margin"),
     Bench("wlsweep_wm", "wlsweep_wm", parse_wlsweep, STATES, {"wlsweep_wm": "min"},
           description="WL-sweep write margin"),
-    Bench("vcell_rm", "vcell_rm", parse_vcell, STATES, {"vcell_rm": "min"}, version=4,
+    Bench("vcell_rm", "vcell_rm", parse_vcell, STATES, {"vcell_rm": "min"}, version=5,
           description="VCELL-sweep read margin"),
-    Bench("retention", "retention", parse_retention, vdd_independent=True, version=2,
+    Bench("retention", "retention", parse_retention, vdd_independent=True, version=3,
           description="Hold SNM vs supply and data retention voltage"),
     Bench("leakage", "leakage", parse_leakage, STATES,
           {"leak_vdd": "max", "leak_bl": "max", "leak_total": "max"}, description="Hold leakage"),
     Bench("tran_write", "tran_write", parse_tran_write,
-          description="Transient write: driver + 16-cell bit line, margin = Vtrip - V(BL) at window end",
-          params={k: TRAN[k] for k in ("tpre", "tw", "tr")}),
+          description="Transient write: driver + 16-cell bit line, margin = Vtrip - V(BL) at window end "
+          "(minus the node separation left when the cell has not flipped by then)",
+          params={k: TRAN[k] for k in ("tpre", "tw", "tr")}, version=2),
 ]}
 
 

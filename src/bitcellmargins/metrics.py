@@ -31,28 +31,29 @@ def _x_on_line_curve_a(vin, vout, c):
     g(x) = vout(x) - x - c is strictly decreasing for a non-increasing VTC,
     so the root is unique; linear interpolation on the sampled grid.
     """
-    g = vout[None, :] - vin[None, :] - c[:, None]
-    return _root_decreasing(vin, g)
+    return _root_decreasing(vin, vout - vin, c)
 
 
-def _root_decreasing(grid, g):
-    """Root of each row of g (strictly decreasing along grid), interpolated.
+def _root_decreasing(grid, f, c):
+    """Root of f(x) - c for each level in ``c`` (f strictly decreasing along
+    grid), linearly interpolated.  Levels with no sign change give NaN (the
+    line misses the curve inside the drawn box).
 
-    Rows with no sign change give NaN (the line misses the curve inside the
-    drawn box).
-    """
-    n = g.shape[1]
-    # index of first non-positive value
-    neg = g <= 0
-    idx = np.where(neg.any(axis=1), neg.argmax(axis=1), n)
-    out = np.full(g.shape[0], np.nan)
-    for r, i in enumerate(idx):
-        if i == 0 or i >= n:
-            continue  # the line misses the curve inside the drawn box
-        else:
-            g0, g1 = g[r, i - 1], g[r, i]
-            t = g0 / (g0 - g1) if g0 != g1 else 0.0
-            out[r] = grid[i - 1] + t * (grid[i] - grid[i - 1])
+    The first grid point with f - c <= 0 is found by bisection (searchsorted)
+    rather than on a len(c) x len(grid) matrix: this runs twice per butterfly
+    on 2001 lines, and the matrix with a Python loop over its rows was most of
+    a Monte Carlo sample's parse time (12 ms of it per butterfly at 121 points)."""
+    n = len(f)
+    # f strictly decreasing: -f increasing; first j with f[j] <= c (sign of f - c is exact)
+    idx = np.searchsorted(-f, -c, side="left")
+    out = np.full(len(c), np.nan)
+    r = np.nonzero((idx > 0) & (idx < n))[0]
+    i = idx[r]
+    g0, g1 = f[i - 1] - c[r], f[i] - c[r]
+    den = g0 - g1
+    safe = np.where(den != 0, den, 1.0)
+    t = np.where(den != 0, g0 / safe, 0.0)
+    out[r] = grid[i - 1] + t * (grid[i] - grid[i - 1])
     return out
 
 
@@ -61,8 +62,7 @@ def _signed_gap(vin, vout_a, vout_b, c):
     xa = _x_on_line_curve_a(vin, vout_a, c)
     # curve B: x = vout_b(y); on y = x + c  ->  h(y) = vout_b(y) - y + c = 0,
     # h decreasing in y; x = y - c.
-    h = vout_b[None, :] - vin[None, :] + c[:, None]
-    yb = _root_decreasing(vin, h)
+    yb = _root_decreasing(vin, vout_b - vin, -c)
     xb = yb - c
     return xa - xb
 
@@ -107,6 +107,8 @@ def butterfly_squares(vin, vout_a, vout_b, n_lines: int = 2001):
         k = zc[len(zc) // 2]
         c_mid = c[k] - d[k] * (c[k + 1] - c[k]) / (d[k + 1] - d[k])
     ok = np.isfinite(d)
+    if len(zc) < 3 and ok.any():
+        c_mid = _waist(c, d, ok)
     up = ok & (c >= c_mid)
     lo = ok & (c <= c_mid)
     if not up.any() or not lo.any():
@@ -114,6 +116,33 @@ def butterfly_squares(vin, vout_a, vout_b, n_lines: int = 2001):
     side_1 = float(np.max(d[up]))
     side_2 = float(np.max(-d[lo]))
     return side_1, side_2
+
+
+def _waist(c, d, ok):
+    """Split line of a butterfly with one lobe left (a write): its waist.
+
+    The lobe that is left (sign of D at its largest |D|) has its square on its
+    own side of the diagonal; towards the removed lobe's side the gap between
+    the curves narrows to a waist and may widen again into the corner where the
+    old state was.  The split is the narrowest gap between the lobe's largest
+    square and the end of the curves on the removed side (the analogue of the
+    metastable crossing that splits a bistable butterfly), so the removed lobe's
+    side is minus the largest square that passes the waist.  The diagonal split
+    missed a waist below the diagonal (up to 20 mV optimistic at fs).
+    """
+    cc, dd = c[ok], d[ok]
+    left_is_lobe2 = dd[np.argmax(np.abs(dd))] < 0
+    g = -dd if left_is_lobe2 else dd            # > 0 inside the lobe that is left
+    own = cc <= 0 if left_is_lobe2 else cc >= 0
+    if not own.any():
+        return 0.0
+    kp = np.flatnonzero(own)[np.argmax(g[own])]
+    rest = np.arange(kp, len(cc)) if left_is_lobe2 else np.arange(0, kp + 1)
+    kw = rest[np.argmin(g[rest])]
+    span = g[min(kp, kw):max(kp, kw) + 1]
+    if g[kp] <= 0 or np.any(span <= 0):
+        return 0.0      # no lobe left, or the curves cross on the way: bistable-like, diagonal
+    return float(cc[kw])
 
 
 def snm(vin, vout_a, vout_b) -> float:
@@ -228,10 +257,13 @@ def separation_collapse(x, q, qb, tol=1e-3):
 
 
 def retention_voltage(vdd, hold_snm, resolution):
-    """Lowest VDD of an increasing grid above which the hold SNM stays > 0.
+    """Data retention voltage: the lowest grid point at which the hold SNM is > 0
+    and stays > 0 at every grid point above it.
 
-    Returns (drv, resolution).  If the SNM is positive at every point the
-    answer is an upper bound at the lowest point.
+    If the SNM is positive at every point the answer is an upper bound at the
+    lowest point.  A cell that does not hold at the top of the grid gets the top
+    plus one ``resolution`` step (a lower bound above the grid, never NaN: a NaN
+    would drop out of the spec's worst case).
     """
     vdd = np.asarray(vdd, float)
     s = np.asarray(hold_snm, float)
@@ -239,7 +271,7 @@ def retention_voltage(vdd, hold_snm, resolution):
     vdd, s = vdd[order], s[order]
     ok = s > 0
     if not ok[-1]:
-        return np.nan
+        return float(vdd[-1] + resolution)
     k = len(ok) - 1
     while k > 0 and ok[k - 1]:
         k -= 1

@@ -20,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .runsafe import atomic_csv, atomic_write_text
 from .benches import BENCH_DIR
 from .netlist import NetlistError, pdk_env, xschem_netlist
 from .simulate import spiceinit
@@ -97,7 +98,7 @@ def _level(name, node, values, vdd):
     return f"{name} {node} 0 pwl({body.replace(' vdd', ' ' + chr(39) + 'vdd' + chr(39))})"
 
 
-def stimulus(ops, vdd):
+def stimulus(ops, vdd, rows=N, cols=N):
     n = len(ops)
     lines = []
     # PCHB: precharge on (low) during 0..0.3T of every cycle, high otherwise
@@ -108,9 +109,9 @@ def stimulus(ops, vdd):
         pts += [(a, 0), (a + TR, 1), (b - TR, 1), (b, 0)]
     lines.append("VPCHB pchb 0 pwl(0 0 " + " ".join(f"{t:.5g} {'vdd' if v else 0}" for t, v in pts)
                  .replace(" vdd", " 'vdd'") + ")")
-    for r in range(N):
+    for r in range(rows):
         lines.append(_pwl(f"VWLIN{r}", f"wlin{r}", [op[1] == r for op in ops], vdd, 0.35, 0.65))
-    for c in range(N):
+    for c in range(cols):
         we = [op[0] == "w" and bool(op[3] >> c & 1) for op in ops]
         lines.append(_pwl(f"VWE{c}", f"we{c}", we, vdd, 0.33, 0.70))
         din = [int(op[0] == "w" and bool(op[2] >> c & 1)) for op in ops]
@@ -118,13 +119,13 @@ def stimulus(ops, vdd):
     return lines
 
 
-def measures(ops, vdd):
-    out = [f"let dv{c} = v(bl{c}) - v(blb{c})" for c in range(N)]
+def measures(ops, vdd, cols=N):
+    out = [f"let dv{c} = v(bl{c}) - v(blb{c})" for c in range(cols)]
     for k, op in enumerate(ops):
         if op[0] != "r":
             continue
         t = (k + 0.66) * T
-        for c in range(N):
+        for c in range(cols):
             out.append(f"meas tran rd_{k}_{c} find dv{c} at={t:.5g}")
         sign = 1 if op[2] & 1 else -1
         out.append(f"meas tran trd_{k} when dv0={sign * SENSE:g} td={(k + 0.35) * T:.5g}")
@@ -208,8 +209,12 @@ def run_tag(view, name, corner, temp, vdd) -> str:
     return f"{view}_{name}_{corner}_{float(temp):g}_{float(vdd):g}"
 
 
-def run_pattern(name, ops, corner, temp, vdd, workdir, body, view="schematic", timeout=3600):
+def run_pattern(name, ops, corner, temp, vdd, workdir, body, view="schematic", timeout=3600,
+                shape=(N, N)):
+    """One pattern run; ``shape`` = (rows, cols) of the array in ``body`` (a trimmed
+    array has fewer word lines and columns than the 16x16)."""
     import time
+    rows, cols = shape
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     spiceinit(workdir)
@@ -218,8 +223,8 @@ def run_pattern(name, ops, corner, temp, vdd, workdir, body, view="schematic", t
     tstop = len(ops) * T
     deck.write_text("\n".join([f"* pattern {name} {corner} {temp}C {vdd}V ({view})",
                                f".lib cornerMOSlv.lib mos_{corner}", f".temp {temp:g}",
-                               f".param vdd={vdd:g} vgnd=0", body, *stimulus(ops, vdd),
-                               ".control", "set noaskquit", f"tran {TSTEP:g} {tstop:.5g}", *measures(ops, vdd),
+                               f".param vdd={vdd:g} vgnd=0", body, *stimulus(ops, vdd, rows, cols),
+                               ".control", "set noaskquit", f"tran {TSTEP:g} {tstop:.5g}", *measures(ops, vdd, cols),
                                f"wrdata {tag}.wave dv0 dv1 v(xarr.wl0) v(xarr.wl1) v(pchb)",
                                "quit", ".endc", ".end", ""]))
     t0 = time.time()
@@ -241,7 +246,7 @@ def run_pattern(name, ops, corner, temp, vdd, workdir, body, view="schematic", t
         if op[0] != "r":
             continue
         n_reads += 1
-        for c in range(N):
+        for c in range(cols):
             d = vals.get(f"rd_{k}_{c}")
             want = op[2] >> c & 1
             ok = d is not None and (d > SENSE if want else d < -SENSE)
@@ -277,7 +282,7 @@ def run_all(names, corners, temps, vdds, out, array_netlist_file=None, view="sch
         res = list(ex.map(lambda a: run_pattern(a[0], pats[a[0]], a[1], a[2], a[3], out / "runs", body, view, timeout),
                           todo))
     df = pd.DataFrame([asdict(r) for r in res])
-    df.to_csv(out / f"patterns_{view}.csv", index=False)
+    atomic_csv(df, out / f"patterns_{view}.csv")
     return df
 
 
@@ -374,7 +379,9 @@ def write_array_datasheet(pattern_csvs, signoff_results, out_md, area_report=Non
     if (outdir / "reports/extracted_patterns.md").exists():
         L += ["Full-length patterns (checkerboard, half_select at tt and ss) on the extracted array beside the "
               "schematic: [reports/extracted_patterns.md](reports/extracted_patterns.md) (make array-pex-patterns).", ""]
-    out_md.write_text("\n".join(L) + "\n")
+    from .views.report import carry_section     # the hand-over section (issue 11) is kept
+    keep = carry_section(out_md.read_text()) if out_md.exists() else ""
+    atomic_write_text(out_md, "\n".join(L) + "\n" + (f"\n{keep}\n" if keep else ""))
     return out_md
 
 
@@ -429,5 +436,5 @@ def write_view_comparison(pattern_csvs, out_md, rundir):
          "wire capacitance and resistance halve the differential at the sense point and stretch the read time, "
          "which is the number to design the sense timing with.", "",
          f"**{len(pt)} runs, {n_fail} failed.**", "", _md_table(tab), "", f"![BL differential]({png})", ""]
-    out_md.write_text("\n".join(L) + "\n")
+    atomic_write_text(out_md, "\n".join(L) + "\n")
     return out_md

@@ -21,8 +21,13 @@ SET_KEYS = {"name": str, "corners": list, "temperatures": list, "vdd": list, "mc
             "benches": list, "params": dict}
 # bench parameters a set may sweep (V): the raised cell ground (write assist) and
 # the bit-line level of a read (precharge at VDD - VT)
-PARAMS = {"vgnd": (0.0, 0.6), "vbl": (0.0, 1.65)}
+PARAMS = {"vgnd": (0.0, 0.6), "vbl": (0.0, 1.65),
+          # negative-bit-line assist (bitcellmargins.nbl): the 0-side bit-line level (V),
+          # the time scale of the NBL write cycle and the NBL enable amplitude (x VDD)
+          "vnbl": (-0.5, 0.0), "ts": (1.0, 50.0), "nblon": (0.0, 1.0)}
 MC_KEYS = {"samples": int, "seed": int}
+MAX_SAMPLES = 100000          # per set: 1e5 x 10 benches is already ~1 day on 8 cores
+MAX_SEED = 2 ** 31 - 1        # ngspice setseed: a C int
 RET_KEYS = {"vdd_start": float, "vdd_stop": float, "resolution": float}
 # timing of the transient benches (s): precharge until tpre, word line for tw (the write
 # window of the cell's cycle at its supply), edges tr; defaults: benches.TRAN (the 1.2 V cycle)
@@ -68,7 +73,7 @@ class Plan:
 
 def _check_keys(path, where, d, allowed):
     if not isinstance(d, dict):
-        raise PlanError(path, where, f"expected a mapping, got {type(d).__name__}")
+        raise PlanError(path, where or "-", f"expected a mapping, got {type(d).__name__}")
     for k in d:
         if k not in allowed:
             raise PlanError(path, f"{where}.{k}" if where else k, "unknown key", sorted(allowed))
@@ -91,7 +96,7 @@ def load_plan(path, known_benches=None) -> Plan:
     except FileNotFoundError:
         raise PlanError(path, "-", "plan file not found") from None
     except yaml.YAMLError as e:
-        raise PlanError(path, "-", f"not valid YAML: {e}") from None
+        raise PlanError(path, "-", "not valid YAML: " + " ".join(str(e).split())) from None
     _check_keys(path, "", raw, TOP_KEYS)
     if "sets" not in raw or not raw["sets"]:
         raise PlanError(path, "sets", "at least one set of conditions is required")
@@ -153,8 +158,14 @@ def load_plan(path, known_benches=None) -> Plan:
         seed = _num(path, f"{where}.mc.seed", mc.get("seed", 1), int)
         if n < 0:
             raise PlanError(path, f"{where}.mc.samples", "must be >= 0")
+        if n > MAX_SAMPLES:
+            raise PlanError(path, f"{where}.mc.samples", f"{n} samples: at most {MAX_SAMPLES} per set "
+                            "(split a larger study into sets with disjoint seeds)")
         if seed < 1:
             raise PlanError(path, f"{where}.mc.seed", "ngspice seeds start at 1 (setseed 0 is refused)")
+        if seed + max(n, 1) - 1 > MAX_SEED:
+            raise PlanError(path, f"{where}.mc.seed", f"seeds {seed}..{seed + max(n, 1) - 1} exceed "
+                            f"{MAX_SEED} (ngspice's setseed takes a 32-bit signed integer)")
         seeds = (0,) + tuple(range(seed, seed + n))
         sb = benches_of(f"{where}.benches", s.get("benches")) if "benches" in s else benches
         prm = s.get("params", {}) or {}

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from .runsafe import atomic_csv, atomic_write_text
 from .datasheet import _md_table
 from .plots import pyplot, save
 from .statistics import required_sigma, summarize
@@ -97,7 +98,7 @@ def write_vmin_report(results, out_md, title="sram6t Vmin", plan="plans/vmin.yam
     df = df[df.status == "ok"]
     need = required_sigma(2 ** 20, 1e-3)
     c = curves(df)
-    c.to_csv(out_md.with_name("vmin_curves.csv"), index=False)
+    atomic_csv(c, out_md.with_name("vmin_curves.csv"))
     t = vmin_table(c, need)
     # a requirement met at the lowest swept VDD gives only an upper bound: shown as "<="
     t["vmin_txt"] = [("<= " if n.startswith("met at the lowest") else "") + f"{v:.3f} V" if np.isfinite(v) else
@@ -161,5 +162,5 @@ def write_vmin_report(results, out_md, title="sram6t Vmin", plan="plans/vmin.yam
               f"![Vmin comparison]({Path(png).name})", "",
               "Left: cell Vmin per corner; right: the lowest mu/sigma of hold, read and write vs VDD at sf and fs.",
               ""]
-    out_md.write_text("\n".join(L) + "\n")
+    atomic_write_text(out_md, "\n".join(L) + "\n")
     return out_md

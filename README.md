@@ -7,11 +7,12 @@ corners and 6.1 sigma), on IHP SG13G2 1.2 V CMOS (`sg13_lv_nmos`, `sg13_lv_pmos`
 ## The two commands
 
 ```
-make          # installs what is missing (a .venv with the pinned packages), characterises the default cell on the default plan
+make          # installs what is missing (a .venv with the pinned packages, and klayout-pex in build/pexvenv), characterises the default cell on the default plan
 make test     # the test suite (.ci/run calls exactly this)
 ```
 
-Needs ngspice, xschem, KLayout and the IHP PDK at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`);
+Needs ngspice, xschem, KLayout, a Python >= 3.12 for klayout-pex (found by `mk/find_python.sh` on PATH,
+through `uv` or pyenv; or `PEX_PYTHON=...`) and the IHP PDK at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`);
 the Makefile and the kit set `PDK=ihp-sg13g2` themselves.
 `make` writes `build/sram6t/results.csv` (one row per bench x corner x temperature x VDD x MC
 sample, with its seed) and `build/sram6t/datasheet.md` with PNG plots beside it.
@@ -22,6 +23,7 @@ sample, with its seed) and `build/sram6t/datasheet.md` with PNG plots beside it.
 .venv/bin/bitcellmargins characterize --schematic cells/sram6t/sram6t.sch --plan plans/quick.yaml --out build/sram6t
 ```
 
+`characterize` exits with status 1 when a row of the spec (`spec.yaml` beside the schematic, or `--spec`) FAILs on the results, after writing `results.csv` and the datasheet; 2 on a bad plan or cell.
 Any xschem cell with the ports `BL BLB WL VDD VSS VNW VSUB` works (VSS is the NMOS source rail,
 VNW the n-well, VSUB the substrate). `--cell-netlist FILE.spice` takes a cell subcircuit instead
 (for example an extracted netlist). From Python:
@@ -59,6 +61,8 @@ NOT_MET.md does not list. The transient-write timing and the retention start com
 | `plans/` | `quick.yaml` (CI-sized), `signoff.yaml` (5 corners x -40/27/125 C x 1.08/1.2/1.32 V x 40 MC, low-VDD series to 0.6 V) |
 | `src/bitcellmargins/` | `plan` (YAML validation), `netlist` (xschem), `simulate` (ngspice runner), `benches`, `metrics` (pure functions), `statistics`, `datasheet`, `cli` |
 | `tests/` | metrics against sympy curves and brute force, plan validation, statistics, the benches in ngspice |
+| `NOT_MET.md` | the one list of spec figures not met yet (block, row, brief figure, limit, measured, reason) |
+| `cells/*/gate.yaml`, `plans/gate*.yaml` | the spec gate's short form of each block's benches (format: `src/bitcellmargins/gate.py`) |
 | `tools/` | `draw_benches.py` (drew the bench schematics), `device_iv.py` (device currents for the hand analysis) |
 
 ## Benches and definitions
@@ -81,17 +85,35 @@ ngspice in batch, one process per job (bench variant x condition x up to 12 seed
 inside the process with `setseed` + `mc_source` on the `mos_<corner>_mismatch` section; seed 0 is the
 nominal device (`mos_<corner>`). The kit's `.spiceinit` is copied at run time with `set num_threads=1`.
 Finished jobs keep their rows in `runs/*/jobs/*/rows.json`: a stopped run resumes without recomputing, and
-a sample that fails is a row with `status=error` and its reason.
+a sample that the simulator fails is a row with `status=error` and its reason. Benches whose netlists differ only in
+source values (hold, read, write butterflies) share one process and one `mc_source` per sample (fused decks).
+
+What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
+- a sample whose ngspice is stopped from outside (Ctrl-C, SIGKILL, the OOM killer, a timeout) is reported as failed
+  in that run but never cached: the rerun retries it and equals a clean run;
+- Ctrl-C (or SIGTERM) kills the running ngspice processes at once, keeps the finished rows, exits 130;
+- one run per `--out` folder (a second one stops with the holder's pid, exit 1);
+- results.csv and every report/plot are written to a temporary file and renamed (a full disk keeps the old file);
+- the cache key includes `ngspice --version`, the .spiceinit with its OSDI binaries and every model file the decks
+  include;
+- ngspice, the PDK (and xschem for a schematic) are checked before any job; the cell is checked for floating gates,
+  unconnected ports, missing models and M-named PDK subcircuits; `spec.yaml` is validated like the plan (`spec.py`);
+- the CLI never shows a traceback: one line naming the file/option, exit 2 for bad input, 1 for a failed run or
+  any failed sample; `--subckt NAME` picks the cell of a multi-subcircuit `--cell-netlist` (which never borrows
+  sram6t's spec or area: the spec beside the netlist, or none). tests/cases/ holds the bad-input and fault cases.
 
 ## Blocks
 
 | block | folder | datasheet / reports |
 |---|---|---|
-| 6T cell | `cells/sram6t/` | `datasheet.md` (sign-off, schematic and extracted), `hand_analysis.md`, `spec.yaml`, `vmin.md`, `supply.md`, `reports/{drc,lvs,pex,highsigma}` |
-| 6T cell for 0.9 V | `cells/sram6t_lv/` | `datasheet.md` (generic sign-off, schematic and extracted), `hand_analysis.md`, `spec.yaml`, `vmin.md` (beside the 1.2 V cell's), `reports/{drc,lvs,pex}` |
+| 6T cell | `cells/sram6t/` | `datasheet.md` (sign-off, schematic and extracted), `hand_analysis.md`, `spec.yaml`, `vmin.md`, `supply.md`, `reports/{drc,lvs,pex,highsigma,mc500,bench,runner_speed}` |
+| 6T cell for 0.9 V | `cells/sram6t_lv/` | `datasheet.md` (generic sign-off, schematic and extracted), `hand_analysis.md`, `spec.yaml`, `gate.yaml`, `vmin.md` (beside the 1.2 V cell's), `reports/{drc,lvs,pex}` |
 | column periphery, word-line driver | `cells/periphery/` | `reports/{drc,lvs}.txt` |
 | 16x16 array | `cells/array16x16/` | `datasheet.md` (patterns, transient write), `reports/{drc,lvs,pex}.txt` |
+| column sense (StrongARM + latch + DOUT driver) | `cells/colsense/` | `datasheet.md`, `reports/{drc,lvs}.txt` |
+| hand-over macro sram16x16 (array + sense) | `cells/sram16x16/` | views in `cells/array16x16/views/` (LEF, Verilog, Liberty x 8 corners, STA report), hand-over section of `cells/array16x16/datasheet.md`, `reports/{drc,lvs}.txt` |
 | assist neighbour (raised VGND, NMOS precharge) | `cells/assist/` | `datasheet.md` |
+| negative-bit-line write assist (column periphery `colnbl`) | `cells/nbl/` | `datasheet.md`, `spec.yaml`, `gate.yaml`, `reports/{drc,lvs,pex}.txt`, `reports/resim.md` |
 
 ## Make targets
 
@@ -99,20 +121,26 @@ a sample that fails is a row with `status=error` and its reason.
 |---|---|---|
 | `make` | install, characterise the default cell on `plans/quick.yaml` | ~1 min |
 | `make test` | the test suite (CI) | ~6 min (8 cores, loaded); plan ~15 min on 2 |
-| `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array, assist, 0.9 V cell | ~6 min |
+| `make spec-check` | the spec gate, `bitcellmargins check`: every block's `cells/*/gate.yaml` short runs at tt 27 C 1.2 V, sf -40 C 1.08 V, fs 125 C 1.08 V + 40 fixed-seed MC, each spec row with its brief figure, limit, measured value, verdict; prints `NOT_MET.md`; fails on an unlisted FAIL or a stale list (also run by `make test`) | ~9 min on 2 cores (`cells/sram6t/reports/gate_time.txt`) |
+| `make release` | refuses while `NOT_MET.md` holds a row; else the gate, then a git tag | - |
+| `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array, assist, NBL, colsense, sram16x16 macro, 0.9 V cell | ~8 min |
 | `make drc-<block>` / `lvs-<block>` / `pex-<block>` / `layout-<block>` | the generic physical steps of cells/<block>/ (`bitcellmargins physical`) | <1 min each |
 | `make signoff-<cell>` | generic sign-off of cells/<cell>/ on `plans/<cell>_signoff.yaml` -> `cells/<cell>/datasheet.md` | ~3 h on 2 workers (sram6t_lv) |
 | `make hand-analysis-lv` / `make vmin-lv` | sizing of the 0.9 V cell; its Vmin beside the 1.2 V cell's | ~60 min / ~15 min |
 | `make pex` | klayout-pex (own Python 3.12 venv) RC/CC extraction of the cell, assist blocks and the flattened array | ~12 min |
 | `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~30 min |
 | `make assist` | VGND and VBL sweeps x 40 MC, drawn-block levels -> `cells/assist/datasheet.md` | ~6 min |
+| `make nbl` | NBL assist: the drawn colnbl in transient over corners/VDD/load, DC benches at its level (none / VGND / NBL, 40 MC, write Vmin) -> `cells/nbl/datasheet.md`; `make drc-nbl lvs-nbl pex-nbl resim-nbl` its physical views (mk/nbl.mk) | ~60 min (2 workers) |
 | `make vmin` | hold/read/write (+assist) vs VDD at 5 corners -> `cells/sram6t/vmin.md` | ~4 min |
 | `make supply` | ripple/droop/bounce during a read (+ 40 MC at 2 conditions, margin statistics, DC bound) -> `cells/sram6t/supply.md` | ~28 min (8 workers) |
 | `make array-signoff` | patterns on the 16x16 array (5 corners, assist, extracted RC) -> `cells/array16x16/datasheet.md` | ~45 min |
 | `make array-pex-patterns` | full checkerboard and half_select on the extracted RC array beside the schematic (tt, ss) -> `cells/array16x16/reports/extracted_patterns.md` | ~45 min (4 workers) |
 | `make highsigma` | importance-sampling read fail rate vs brute force -> `cells/sram6t/reports/highsigma.md` | 7 min (+65 min brute force once) |
-| `make bench` | runner speed: kit runner vs one ngspice per sample -> `cells/sram6t/reports/bench.txt` | ~3 min |
+| `make bench` | runner speed: per-sample cost breakdown, ratio kit runner / one ngspice per sample at 1, 2, 4, 8 workers -> `cells/sram6t/reports/bench.txt` | ~15 min (shared machine) |
+| `make mc500` | 500-sample MC at the cell's worst 3 sign-off conditions (`CELL=`, `PLAN=`, `SAMPLES=`, `JOBS=`): mu/sigma confidence intervals, normality, tails, vs 40 samples -> `cells/<cell>/reports/mc500.md` | 7.5-13.5 min (2 workers, shared machine) |
+| `make views` / `make views-update` | LEF (cell, macro), Liberty per corner (ngspice characterisation, ~70 min on 2 workers), behavioural Verilog -> `build/views/`; `views-update` copies them to `cells/array16x16/views/` and reruns the pattern comparison, OpenSTA and the 5 % check | ~90 min first time |
 | `make hand-analysis` / `make hand-compare` | device IV and hand model; fill the simulated column | <1 min |
+| `make ratio-curves` | read SNM vs cell ratio, WNM vs pull-up ratio (simulated + hand model), planted-fault sizes -> `cells/sram6t/reports/ratio_curves.md`, `tests/cases/faults.yaml` | ~1 min |
 
 Monte Carlo: sample k of a set uses ngspice seed `mc.seed + k - 1` (column `seed` of every row);
 `setseed` then `mc_source` per sample, so any row reruns alone from its seed. A Dask cluster takes the
