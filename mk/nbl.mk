@@ -1,6 +1,8 @@
 # Negative-bit-line write assist (issue 13): cells/nbl/colnbl.
-# Included by the main Makefile:  -include mk/nbl.mk   (after mk/assist.mk:
-# the physical steps are mk/assist.mk's recipes run on colnbl)
+# Included by the main Makefile:  -include mk/nbl.mk
+# layout-nbl, drc-nbl, lvs-nbl and pex-nbl are the generic recipes of mk/signoff.mk
+# (bitcellmargins physical cells/nbl; views, --abut and the extracted block in
+# cells/nbl/physical.yaml).
 #
 #   make layout-nbl      GDS of colnbl and abut_colnbl (build/nbl/layout)
 #   make drc-nbl         kit run_drc.py (deep, full rule set, --no_density,
@@ -25,20 +27,15 @@
 
 NBL_DIR   := cells/nbl
 NBL_BUILD := build/nbl
-NBL_VARS  := ASSIST_DIR=$(NBL_DIR) ASSIST_BUILD=$(NBL_BUILD) ASSIST_TOPS=colnbl \
-             ASSIST_PEX=$(NBL_BUILD)/pex
 NBL_KIT   ?= $(CURDIR)/.venv/bin/python
 NBL_ENV   := export PDK=ihp-sg13g2 PDK_ROOT=$(or $(PDK_ROOT),/opt/pdk);
 NBL_JOBS  ?= 2
 
-.PHONY: layout-nbl drc-nbl lvs-nbl pex-nbl resim-nbl nbl nbl-gate layout-png-nbl
+.PHONY: resim-nbl nbl nbl-gate layout-png-nbl
 
 drc: drc-nbl
 lvs: lvs-nbl
 pex: pex-nbl
-
-layout-nbl drc-nbl lvs-nbl pex-nbl:
-	@$(MAKE) --no-print-directory $(subst -nbl,-assist,$@) $(NBL_VARS)
 
 resim-nbl: pex-nbl
 	@$(NBL_ENV) $(NBL_KIT) -m bitcellmargins.nbl resim --pex $(NBL_BUILD)/pex/colnbl_extracted.spice \

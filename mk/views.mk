@@ -8,7 +8,8 @@
 #   make views-update     copy the views to cells/array16x16/views/ (committed), run the
 #                         transistor-level patterns (if missing), the iverilog comparison,
 #                         OpenSTA, the direct 5 % check, and the datasheet section
-#   make drc-views / lvs-views   kit DRC / LVS of colsense and the sram16x16 macro
+#   make drc-views / lvs-views   kit DRC / LVS of colsense and the sram16x16 macro: the
+#                         generic drc-<block> / lvs-<block> of mk/signoff.mk
 #                         (reports cells/{colsense,sram16x16}/reports/{drc,lvs}.txt)
 # The layout scripts and the LEF writer need klayout.db: they run under $(PYTHON_EXE).
 
@@ -73,24 +74,11 @@ views-update: views $(VIEWS_DIR)/macro_reads.csv
 	$(VIEWS_PY) direct --libs $(VIEWS_DIR) | tee $(VIEWS_DIR)/direct_check.txt
 	$(VIEWS_PY) datasheet --libs $(VIEWS_DIR)
 
-# ---- physical checks of the new blocks (kit decks, macros of mk/array.mk) ----------
-VIEWS_NETS := $(ARR_NETDIR)/colsense.spice $(ARR_NETDIR)/sram16x16.spice
-$(VIEWS_NETS) &: $(CS_DIR)/colsense.sch $(MAC_DIR)/sram16x16.sch $(ARR_NETS)
-	@$(ARRAY_ENV) cd $(ARR_NETDIR) && for s in $(CS_DIR)/colsense $(MAC_DIR)/sram16x16; do n=$$(basename $$s); \
-	  $(XSCHEM) -n -s -q -x --rcfile $(CURDIR)/$(ARR_NETDIR)/xschemrc \
-	    --tcl 'set top_subckt 1; set lvs_netlist 1' -o $(CURDIR)/$(ARR_NETDIR) \
-	    -N $$n.spice $(CURDIR)/$$s.sch > $$n.xschem.log 2>&1; \
-	  test -s $$n.spice || { echo "xschem failed for $$s"; exit 1; }; done
-
-drc-views: $(CS_GDS) $(MAC_GDS)
-	$(call arr_drc,build/colsense/layout,colsense,$(CS_DIR)/reports/drc.txt,build/colsense/drc,\
-	  $(PYTHON_EXE) $(CS_DIR)/layout.py $(CS_GDS) | sed 's/^/area : /';)
-	$(call arr_drc,build/sram16x16/layout,sram16x16,$(MAC_DIR)/reports/drc.txt,build/sram16x16/drc,\
-	  $(PYTHON_EXE) $(MAC_DIR)/layout.py $(MAC_GDS) | sed 's/^/area : /';)
-
-lvs-views: $(CS_GDS) $(MAC_GDS) $(VIEWS_NETS)
-	$(call arr_lvs,build/colsense/layout,colsense,$(CS_DIR)/reports/lvs.txt,build/colsense/lvs)
-	$(call arr_lvs,build/sram16x16/layout,sram16x16,$(MAC_DIR)/reports/lvs.txt,build/sram16x16/lvs)
+# ---- physical checks of the new blocks: the generic recipes of mk/signoff.mk ----------
+# (bitcellmargins physical cells/colsense, cells/sram16x16: layout, kit DRC, LVS against the
+# same-named schematic; reports cells/{colsense,sram16x16}/reports/{drc,lvs}.txt)
+drc-views: drc-colsense drc-sram16x16
+lvs-views: lvs-colsense lvs-sram16x16
 
 drc: drc-views
 lvs: lvs-views

@@ -81,7 +81,7 @@ def test_signoff_end_to_end(signed):
     assert re.search(r"sram6t_lv_2x2\s+violations=0\s+result=PASS", drc), drc
     assert "--disable_extra_rules NOT used" in drc and "--density_thr=1" in drc
     assert re.search(r"area: 3\.520 um x 1\.400 um = 4\.928 um2", drc), drc
-    assert re.search(r"sram6t_lv\s+result=MATCH .*MOS lines: layout 6, schematic 6", lvs), lvs
+    assert re.search(r"sram6t_lv\s+result=MATCH .*MOS: layout 6, schematic 6", lvs), lvs
     if not KPEX.exists():
         assert isinstance(rc, PhysicalError) and "make pexvenv" in str(rc), rc
         return

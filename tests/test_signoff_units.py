@@ -52,7 +52,9 @@ def test_tran_errors_name_the_field(tmp_path, extra, field):
 
 
 def test_parse_uses_plan_window():
-    """parse_tran_write judges a word line that never rises at the plan's window end."""
+    """parse_tran_write judges a word line that never rises at the plan's window end: the
+    cell flips at 1.1 ns, inside the plan's 1.2 ns window (margin Vtrip - V(BL) = 0.25 V) and
+    after the default 0.9 ns one (not written in its window: a negative margin)."""
     from bitcellmargins.benches import parse_tran_write
     import tempfile
     with tempfile.TemporaryDirectory() as d:
@@ -62,13 +64,15 @@ def test_parse_uses_plan_window():
         t = np.linspace(0, 2.0e-9, 201)
         bl = np.where(t < 1.0e-9, 0.9, 0.2)                     # BL at 0.2 V after 1 ns
         z = np.zeros_like(t)
-        np.savetxt(d / "tw_0", np.c_[t, bl, t, 0.9 + z, t, z, t, 0.9 + z, t, z])
+        q = np.where(t < 1.1e-9, 0.9, 0.0)                      # the cell flips at 1.1 ns
+        np.savetxt(d / "tw_0", np.c_[t, bl, t, 0.9 + z, t, z, t, q, t, 0.9 - q])
         cond = dict(vdd=0.9, tran={"tpre": 5e-10, "tw": 6e-10})
         m, _ = parse_tran_write(d, 0, cond, "")
         # no word-line edge: the window ends at tpre + 0.1 ns + tw = 1.2 ns, BL = 0.2 there
         assert m["tw_vbl_end"] == pytest.approx(0.2) and m["tw_margin"] == pytest.approx(0.25, abs=0.011)
         cond["tran"] = {"tpre": 5e-10, "tw": 3e-10}              # 0.9 ns: BL still at 0.9
-        assert parse_tran_write(d, 0, cond, "")[0]["tw_vbl_end"] == pytest.approx(0.9)
+        m, _ = parse_tran_write(d, 0, cond, "")
+        assert m["tw_vbl_end"] == pytest.approx(0.9) and m["tw_margin"] == pytest.approx(-0.9)
 
 
 def test_nominal_plan_drops_mc(tmp_path):

@@ -431,11 +431,13 @@ def render_png(gds: str, png: str, lyp: str | None = None, width=500, height=140
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("outdir", nargs="?", default="build/nbl/layout")
+    ap.add_argument("outdir", nargs="?", default="build/nbl/layout", help="folder (or a .gds path in it)")
     ap.add_argument("--break", dest="brk", default=None, choices=BREAKS,
                     help="draw a deliberately broken variant (for tests)")
     ap.add_argument("--abut", action="store_true", help="also write abut_colnbl.gds")
     a = ap.parse_args(argv)
+    # the kit's block runner (bitcellmargins physical) passes build/nbl/layout/nbl.gds: the views go beside it
+    a.outdir = str(Path(a.outdir).parent) if a.outdir.endswith(".gds") else a.outdir
     g = build(Path(a.outdir), a.brk)
     if a.abut:
         print(f"abutment check layout: {build_abut(Path(a.outdir))}")

@@ -13,7 +13,7 @@ T {@name} 60 -100 0 0 0.25 0.25 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=BL dir=inout}
 L 7 -80 -60 -60 -60 {}
 T {BL} -55 -66 0 0 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=WL dir=inout}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=WL dir=in}
 L 7 -80 -20 -60 -20 {}
 T {WL} -55 -26 0 0 0.2 0.2 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}

@@ -139,19 +139,20 @@ def parse_vcell(d, seed, cond, var):
     up = m.step_collapse(x, i)
     if not np.isfinite(up):
         # no single-step collapse (at a low supply or a cold slow-NMOS corner the
-        # current fades): the upset is where the stored nodes cross, or where they
-        # meet at the metastable point (the DC solution then stays there), else
-        # where the current falls over a few steps
-        # (the sweep runs down from VDD: the first of the two events is the higher VCELL;
-        # once the nodes have met, their difference only wobbles around 0)
-        flips = [v for v in (m.first_flip(x, q, qb), m.separation_collapse(x, q, qb)) if np.isfinite(v)]
-        up = max(flips) if flips else np.nan
+        # current fades): the upset is where the stored nodes cross, else where
+        # the current falls over a few steps.  A crossing counts only above the
+        # point where the nodes met (within 1 mV: the DC solution landed on the
+        # metastable point and stays there; below it their difference only
+        # wobbles around 0, no upset)
+        met = m.separation_collapse(x, q, qb)
+        before = x > met if np.isfinite(met) else np.ones(len(x), bool)
+        up = m.first_flip(x[before], q[before], qb[before]) if before.sum() > 1 else np.nan
     if not np.isfinite(up):
         up = m.step_collapse(x, i, window=VCELL_WINDOW)
     if not np.isfinite(up) and not held.all():
-        # the nodes come close without crossing or meeting within 1 mV (a symmetric
-        # cell ends near metastable): the state is lost at the first point where
-        # they are closer than VCELL_LOST
+        # the nodes meet (or come close) without crossing (a symmetric cell ends
+        # metastable): the state is lost at the first point where they are
+        # closer than VCELL_LOST
         up = float(x[np.argmin(held)])
     # no upset down to VCELL = 0 with the state held throughout: the whole supply
     rm = vdd - up if np.isfinite(up) else vdd
@@ -271,7 +272,7 @@ BENCHES = {b.name: b for b in [
           {"blsweep_wm": "min", "blsweep_flip": "min"}, description="BL-sweep write margin"),
     Bench("wlsweep_wm", "wlsweep_wm", parse_wlsweep, STATES, {"wlsweep_wm": "min"},
           description="WL-sweep write margin"),
-    Bench("vcell_rm", "vcell_rm", parse_vcell, STATES, {"vcell_rm": "min"}, version=5,
+    Bench("vcell_rm", "vcell_rm", parse_vcell, STATES, {"vcell_rm": "min"}, version=6,
           description="VCELL-sweep read margin"),
     Bench("retention", "retention", parse_retention, vdd_independent=True, version=3,
           description="Hold SNM vs supply and data retention voltage"),

@@ -232,6 +232,39 @@ def subckt_ports(text, name) -> list | None:
     return None if m is None else [p for p in m.group(1).split() if "=" not in p]
 
 
+def mos_count(text, top) -> int | None:
+    """MOS devices of subcircuit ``top`` with its hierarchy expanded (a SPICE netlist: M lines, or
+    X lines calling a kit MOS model, count 1 x m=; X lines calling another subcircuit of the file
+    count that one's devices); None if ``top`` is not defined."""
+    text = re.sub(r"\n\+", " ", text)
+    body, cur = {}, None
+    for ln in text.splitlines():
+        w = ln.split()
+        if not w or ln.startswith("*"):
+            continue
+        k = w[0].lower()
+        if k == ".subckt":
+            cur = w[1].lower()
+            body[cur] = []
+        elif k == ".ends":
+            cur = None
+        elif cur is not None:
+            body[cur].append(w)
+
+    def count(name, seen=()):
+        n = 0
+        for w in body.get(name, []):
+            m = next((float(t[2:]) for t in w if t.lower().startswith("m=")), 1.0)
+            args = [t for t in w[1:] if "=" not in t]
+            if w[0][0] in "Mm" or (w[0][0] in "Xx" and args and re.match(r"sg13_(?:lv|hv)_[np]mos$", args[-1])):
+                n += m
+            elif w[0][0] in "Xx" and args and args[-1].lower() in body and args[-1].lower() not in seen:
+                n += m * count(args[-1].lower(), seen + (name,))
+        return n
+
+    return None if top.lower() not in body else int(round(count(top.lower())))
+
+
 def run_lvs(gds, top, netlist, rundir, tools: Tools | None = None, flags=(), timeout=600):
     """Kit run_lvs.py; returns (match, log), match from the comparator."""
     tools = tools or Tools()
@@ -404,11 +437,12 @@ class Block:
             etext = ext.read_text() if ext.exists() else ""
             lports = subckt_ports(etext, t) or []
             sports = subckt_ports(nets[t].read_text(), t) or []
-            nmos = len(re.findall(r"^M", etext, flags=re.M))
-            nsch = len(re.findall(r"sg13_(?:lv|hv)_[np]mos", nets[t].read_text()))
+            # devices with the hierarchy expanded (parallel devices the deck merges count once in the layout)
+            nmos = mos_count(etext, t) if etext else 0
+            nsch = mos_count(nets[t].read_text(), t)
             pl = " ".join(lports) if len(lports) <= 12 else f"{len(lports)} ({' '.join(lports[:6])} ...)"
             line = (f"{t:<16s} result={'MATCH' if ok else 'MISMATCH'}  time={time.time() - t0:.1f}s  "
-                    f"MOS lines: layout {nmos}, schematic {nsch}  ports: {pl}")
+                    f"MOS: layout {nmos}, schematic {nsch}  ports: {pl}")
             res.append(Result("lvs", t, ok, line))
             if ok is False and lports and sports and not o.get("flags"):
                 try:

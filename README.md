@@ -130,7 +130,7 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | `make pex` | klayout-pex (own Python 3.12 venv) RC/CC extraction of the cell, assist blocks and the flattened array | ~12 min |
 | `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~30 min |
 | `make assist` | VGND and VBL sweeps x 40 MC, drawn-block levels -> `cells/assist/datasheet.md` | ~6 min |
-| `make nbl` | NBL assist: the drawn colnbl in transient over corners/VDD/load, DC benches at its level (none / VGND / NBL, 40 MC, write Vmin) -> `cells/nbl/datasheet.md`; `make drc-nbl lvs-nbl pex-nbl resim-nbl` its physical views (mk/nbl.mk) | ~60 min (2 workers) |
+| `make nbl` | NBL assist: the drawn colnbl in transient over corners/VDD/load, DC benches at its level (none / VGND / NBL, 40 MC, write Vmin) -> `cells/nbl/datasheet.md`; `make drc-nbl lvs-nbl pex-nbl` its physical views (generic recipes, `cells/nbl/physical.yaml`), `make resim-nbl` the extracted re-simulation (mk/nbl.mk) | ~60 min (2 workers) |
 | `make vmin` | hold/read/write (+assist) vs VDD at 5 corners -> `cells/sram6t/vmin.md` | ~4 min |
 | `make supply` | ripple/droop/bounce during a read (+ 40 MC at 2 conditions, margin statistics, DC bound) -> `cells/sram6t/supply.md` | ~28 min (8 workers) |
 | `make array-signoff` | patterns on the 16x16 array (5 corners, assist, extracted RC) -> `cells/array16x16/datasheet.md` | ~45 min |
