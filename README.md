@@ -128,7 +128,7 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | `make signoff-<cell>` | generic sign-off of cells/<cell>/ on `plans/<cell>_signoff.yaml` -> `cells/<cell>/datasheet.md` | ~3 h on 2 workers (sram6t_lv) |
 | `make hand-analysis-lv` / `make vmin-lv` | sizing of the 0.9 V cell; its Vmin beside the 1.2 V cell's | ~60 min / ~15 min |
 | `make pex` | klayout-pex (own Python 3.12 venv) RC/CC extraction of the cell, assist blocks and the flattened array | ~12 min |
-| `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~30 min |
+| `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~1 h on 3 workers (27306 schematic + 666 extracted samples) |
 | `make assist` | VGND and VBL sweeps x 40 MC, drawn-block levels -> `cells/assist/datasheet.md` | ~6 min |
 | `make nbl` | NBL assist: the drawn colnbl in transient over corners/VDD/load, DC benches at its level (none / VGND / NBL, 40 MC, write Vmin) -> `cells/nbl/datasheet.md`; `make drc-nbl lvs-nbl pex-nbl` its physical views (generic recipes, `cells/nbl/physical.yaml`), `make resim-nbl` the extracted re-simulation (mk/nbl.mk) | ~60 min (2 workers) |
 | `make vmin` | hold/read/write (+assist) vs VDD at 5 corners -> `cells/sram6t/vmin.md` | ~4 min |
