@@ -22,11 +22,14 @@ Run with a python that has klayout.db ($PYTHON_EXE), PYTHONPATH=<repo>/src.
 Broken variants for tests: --break {contact_shift,sd_contact_shift,open_q,
 no_ptap,vss_vsub,short_q_vss,short_bl_blb} (see main()); sized variants:
 --pd-w/--pg-w/--pu-w UM (device widths), --gat-b-cut UM (poly spacing cut).
+Other 6T cells draw with this generator and their own device sizes (Sizes:
+widths and the gate lengths; cells/sram6t_lv/layout.py).
 """
 from __future__ import annotations
 
 import argparse
 import math
+from collections import namedtuple
 import os
 import sys
 from pathlib import Path
@@ -44,15 +47,28 @@ L = 0.13
 W_PD, W_PG, W_PU = 0.30, 0.15, 0.15
 
 
+class Sizes(namedtuple("Sizes", "w_pd w_pg w_pu l l_pu", defaults=(W_PD, W_PG, W_PU, L, L))):
+    """Device sizes of a 6T cell drawn by this generator (um): the pull-down,
+    access (both L) and pull-up (W_PU x L_PU).  The default is sram6t's; other
+    cells (cells/sram6t_lv/layout.py) draw with their own, and the sized
+    variants (--pd-w ...) override the widths of either.  The row pitch
+    follows the longest gate.  (A named tuple: the array and assist scripts
+    load this file without registering it as a module.)"""
+
+
+SRAM6T = Sizes()
+
+
 def ceil_grid(v: float) -> float:
     g = R["grid"]
     return round(math.ceil(round(v / g, 6)) * g, 6)
 
 
-def sizes_of(sizes: dict | None = None) -> dict:
-    """Device widths (um) of a drawing: the defaults W_PD/W_PG/W_PU with the
-    overrides of ``sizes`` ({'pd': w, 'pg': w, 'pu': w}, None = default)."""
-    out = dict(pd=W_PD, pg=W_PG, pu=W_PU)
+def sizes_of(sizes: dict | None = None, base: Sizes = SRAM6T) -> dict:
+    """Device widths (um) of a drawing: the widths of ``base`` (default the
+    sram6t's W_PD/W_PG/W_PU) with the overrides of ``sizes`` ({'pd': w,
+    'pg': w, 'pu': w}, None = default); plus the gate lengths l, l_pu of base."""
+    out = dict(pd=base.w_pd, pg=base.w_pg, pu=base.w_pu)
     for k, v in (sizes or {}).items():
         if k not in out:
             raise ValueError(f"layout.py: unknown device role {k!r} (pd, pg, pu)")
@@ -62,26 +78,30 @@ def sizes_of(sizes: dict | None = None) -> dict:
         if abs(v / R["grid"] - round(v / R["grid"])) > 1e-6 or v < R["Act_a"]:
             raise ValueError(f"layout.py: {k}_w = {v} um is off the {R['grid']} um grid "
                              f"or below Act.a = {R['Act_a']} um")
+    out.update(l=base.l, l_pu=base.l_pu)
     return out
 
 
-def geometry(sizes: dict | None = None) -> dict:
+def geometry(sizes: dict | None = None, base: Sizes = SRAM6T) -> dict:
     """All placement numbers derived from the kit rule table (and the widths:
     an NMOS strip is max(contacted Activ, PD, PG) wide, a PMOS strip max(.., PU);
-    the default sizes give the signed-off cell)."""
+    the row pitch follows the longest gate; the default sizes give the
+    signed-off cell)."""
     c, cc = R["Cnt_a"], R["Cnt_c"]
     wc = lp.act_contact_width()                      # 0.30 contacted Activ
-    sz = sizes_of(sizes)
+    sz = sizes_of(sizes, base)
+    lmax = max(sz["l"], sz["l_pu"])
     sn = max(wc, sz["pd"], sz["pg"])                  # NMOS strip width
     sp = max(wc, sz["pu"])                            # PMOS strip width
     hc = c / 2
-    assert L >= R["Gat_a"]
+    assert min(sz["l"], sz["l_pu"]) >= R["Gat_a"]
     # row pitch: contact -> gate, with the Activ step (narrow device) kept
     # Gat.d away from field poly crossing the notch
-    p = snap(c / 2 + cc + R["Gat_d"] + L / 2)
-    assert p >= c / 2 + R["Cnt_f"] + L / 2
+    p = ceil_grid(c / 2 + cc + R["Gat_d"] + lmax / 2)
+    assert p >= c / 2 + R["Cnt_f"] + lmax / 2
     g = dict(p=p, wc=wc, sn=sn, sp=sp, yB0=0.0, yG1=p, yM=2 * p, yG2=3 * p, yB1=4 * p,
-             H=4 * p, **{f"w_{k}": v for k, v in sz.items()})
+             H=4 * p, l=sz["l"], l_pu=sz["l_pu"],
+             **{f"w_{k}": sz[k] for k in ("pd", "pg", "pu")})
     # X: ptap on the left boundary (pSD.j to the PD gate sets the margin)
     half_tap = wc / 2
     a = snap(half_tap + R["pSD_c1"] + R["pSD_j"])
@@ -91,6 +111,7 @@ def geometry(sizes: dict | None = None) -> dict:
     # right of the WL_L poly end (Gat.b) clear of PL Activ (Cnt.e)
     xq = snap(a + sz["pg"] + R["Gat_c"] + R["Gat_b"] + R["Cnt_d"] + hc)
     g["PL0"] = snap(max(g["nw0"] + R["NW_c"], xq + hc + R["Cnt_e"]))
+    g["nw0"] = snap(g["PL0"] - R["NW_c"])            # the NWell follows a pushed PL strip
     # NWell tap: moves with PL when PL is pushed right (its M1 pad keeps
     # M1.b to the Q stub at xq)
     g["ntap0"] = snap(g["PL0"] - R["NW_c"] + R["NW_e"])
@@ -103,6 +124,7 @@ def geometry(sizes: dict | None = None) -> dict:
     xqb = snap(g["PR0"] + sp + R["Cnt_e"] + hc)
     g["NR0"] = snap(max(g["nw1"] + R["NW_d"],
                         xqb + hc + R["Cnt_d"] + R["Gat_b"] + sz["pg"] + R["Gat_c"] - sn))
+    g["nw1"] = snap(g["NR0"] - R["NW_d"])            # ... and a pushed NR strip
     # right margin: WL poly-contact M1 pad on the boundary vs the BLB pad
     g["W"] = snap(g["NR0"] + sn + wc / 2 + R["M1_b"])
     for k, s_ in (("NL", sn), ("PL", sp), ("PR", sp), ("NR", sn)):
@@ -111,18 +133,20 @@ def geometry(sizes: dict | None = None) -> dict:
 
 
 def draw_cell(b: lp.Builder, brk: str | None = None, sizes: dict | None = None,
-              gat_b_cut: float = 0.0) -> dict:
+              gat_b_cut: float = 0.0, sz: Sizes = SRAM6T) -> dict:
     """Draw the cell into b.  ``sizes`` overrides device widths (um, see
     sizes_of); ``gat_b_cut`` (um) moves the WL_L poly end that much closer to
     the inverter-R poly contact pad (drawn at exactly Gat.b): a poly spacing
-    cut for the DRC fault tests.  ``brk`` draws a named broken variant."""
-    g = geometry(sizes)
+    cut for the DRC fault tests.  ``brk`` draws a named broken variant.
+    ``sz``: the cell's own device sizes (widths and gate lengths)."""
+    g = geometry(sizes, sz)
     wc, H, W = g["wc"], g["H"], g["W"]
     sn, sp = g["sn"], g["sp"]
     W_PD, W_PG, W_PU = g["w_pd"], g["w_pg"], g["w_pu"]
     yB0, yG1, yM, yG2, yB1 = g["yB0"], g["yG1"], g["yM"], g["yG2"], g["yB1"]
     c, hc = R["Cnt_a"], R["Cnt_a"] / 2
-    hl = L / 2
+    hl = g["l"] / 2
+    hlp = g["l_pu"] / 2
     endcap = R["Gat_c"]
     padp = c + 2 * R["Cnt_d"]                        # poly landing pad
     v1, v2 = R["V1_a"], R["Vn_a"]
@@ -136,15 +160,16 @@ def draw_cell(b: lp.Builder, brk: str | None = None, sizes: dict | None = None,
     dq = -0.04 if brk == "sd_contact_shift" else 0.0
     # broken variant: QB poly contact 20 nm toward PU_R's Activ (Cnt.e exact)
     dqb = -0.02 if brk == "contact_shift" else 0.0
-    lp.mos_strip(b, g["NL0"], [("cont", yB0), ("gate", yG1, W_PD, "left"),
-                               ("cont", yM, dq), ("gate", yG2, W_PG, "left"),
+    ln, lpu = g["l"], g["l_pu"]
+    lp.mos_strip(b, g["NL0"], [("cont", yB0), ("gate", yG1, W_PD, "left", ln),
+                               ("cont", yM, dq), ("gate", yG2, W_PG, "left", ln),
                                ("cont", yB1)], wmax=sn)
-    lp.mos_strip(b, g["PL0"], [("cont", yB0), ("gate", yG1, W_PU, "left"),
+    lp.mos_strip(b, g["PL0"], [("cont", yB0), ("gate", yG1, W_PU, "left", lpu),
                                ("cont", yM)], wmax=sp)
-    lp.mos_strip(b, g["PR0"], [("cont", yM), ("gate", yG2, W_PU, "right"),
+    lp.mos_strip(b, g["PR0"], [("cont", yM), ("gate", yG2, W_PU, "right", lpu),
                                ("cont", yB1)], wmax=sp)
-    lp.mos_strip(b, g["NR0"], [("cont", yB0), ("gate", yG1, W_PG, "right"),
-                               ("cont", yM), ("gate", yG2, W_PD, "right"),
+    lp.mos_strip(b, g["NR0"], [("cont", yB0), ("gate", yG1, W_PG, "right", ln),
+                               ("cont", yM), ("gate", yG2, W_PD, "right", ln),
                                ("cont", yB1)], wmax=sn)
     # NWell tap (VNW) at PL/B1, contact pushed right (away from Q poly pad)
     ntap_cx = snap(g["ntap1"] - R["Cnt_c"] - hc)
@@ -190,6 +215,12 @@ def draw_cell(b: lp.Builder, brk: str | None = None, sizes: dict | None = None,
     # WL_R: pad on the right boundary, gate PG_R (narrow part right in NR)
     b.poly_contact(W, yG1)
     b.rect("gatpoly", wl_r_end, yG1 - hl, W, yG1 + hl)
+    # a longer pull-up: its gate line widens to l_pu across the narrow PMOS Activ
+    # (and Gat.c beyond it on both sides: the wide part ends are gate endcaps)
+    if lpu > ln:
+        ext = R["Gat_c"]
+        b.rect("gatpoly", g["PL0"] - ext, yG1 - hlp, g["PL0"] + W_PU + ext, yG1 + hlp)
+        b.rect("gatpoly", g["PR0"] + sp - W_PU - ext, yG2 - hlp, g["PR0"] + sp + ext, yG2 + hlp)
 
     # ---------------- Metal1 -------------------------------------------------
     # Q: NL/M - PL/M line + stub to the inverter-R poly contact
@@ -306,15 +337,16 @@ def label_tile(tb: lp.Builder, g: dict) -> None:
 
 
 def build(out: Path, brk: str | None = None, tile: bool = True,
-          sizes: dict | None = None, gat_b_cut: float = 0.0) -> dict:
+          sizes: dict | None = None, gat_b_cut: float = 0.0, sz: Sizes = SRAM6T,
+          name: str = "sram6t") -> dict:
     out.parent.mkdir(parents=True, exist_ok=True)
-    ly, cell, b = lp.new_layout("sram6t")
-    g = draw_cell(b, brk, sizes=sizes, gat_b_cut=gat_b_cut)
+    ly, cell, b = lp.new_layout(name)
+    g = draw_cell(b, brk, sizes=sizes, gat_b_cut=gat_b_cut, sz=sz)
     ly.write(str(out))
     W, H = g["W"], g["H"]
     dbu = ly.dbu
     if tile:
-        top = ly.create_cell("sram6t_2x2")
+        top = ly.create_cell(f"{name}_2x2")
         ci = cell.cell_index()
         Wd, Hd = int(round(2 * W / dbu)), int(round(2 * H / dbu))
         for t in (kdb.Trans(0, 0),
@@ -349,16 +381,16 @@ def render_png(gds: str, png: str, lyp: str | None = None,
     print(f"wrote {png}")
 
 
-def main(argv=None):
+def main(argv=None, sz: Sizes = SRAM6T, name: str = "sram6t"):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("out", nargs="?", default="build/sram6t/layout/sram6t.gds")
+    ap.add_argument("out", nargs="?", default=f"build/{name}/layout/{name}.gds")
     ap.add_argument("--break", dest="brk", default=None,
                     choices=["contact_shift", "sd_contact_shift", "open_q",
                              "no_ptap", "vss_vsub", "short_q_vss", "short_bl_blb"],
                     help="draw a deliberately broken variant (for tests)")
     for k in ("pd", "pg", "pu"):
         ap.add_argument(f"--{k}-w", type=float, default=None, metavar="UM",
-                        help=f"{k.upper()} width (both halves), default {sizes_of()[k]} um")
+                        help=f"{k.upper()} width (both halves), default {sizes_of(None, sz)[k]} um")
     ap.add_argument("--gat-b-cut", type=float, default=0.0, metavar="UM",
                     help="poly spacing cut: WL_L poly end moved this much towards the "
                          "inverter-R contact pad (drawn at Gat.b)")
@@ -366,14 +398,15 @@ def main(argv=None):
     a = ap.parse_args(argv)
     sizes = dict(pd=a.pd_w, pg=a.pg_w, pu=a.pu_w)
     try:
-        g = build(Path(a.out), a.brk, tile=not a.no_tile, sizes=sizes, gat_b_cut=a.gat_b_cut)
+        g = build(Path(a.out), a.brk, tile=not a.no_tile, sizes=sizes, gat_b_cut=a.gat_b_cut,
+                  sz=sz, name=name)
     except ValueError as e:
         ap.error(str(e))
     W, H = g["W"], g["H"]
     tags = [f"broken variant: {a.brk}"] if a.brk else []
     tags += [f"{k}_w={v:g}" for k, v in sizes.items() if v is not None]
     tags += [f"gat_b_cut={a.gat_b_cut:g}"] if a.gat_b_cut else []
-    print(f"sram6t cell area: {W:.3f} um x {H:.3f} um = {W * H:.3f} um2"
+    print(f"{name} cell area: {W:.3f} um x {H:.3f} um = {W * H:.3f} um2"
           + (f"  [{', '.join(tags)}]" if tags else ""))
 
 

@@ -140,13 +140,19 @@ def parse_vcell(d, seed, cond, var):
     if not np.isfinite(up):
         # no single-step collapse (at a low supply or a cold slow-NMOS corner the
         # current fades): the upset is where the stored nodes cross, else where
-        # the current falls over a few steps
-        up = m.first_flip(x, q, qb)
+        # the current falls over a few steps.  A crossing counts only above the
+        # point where the nodes met (within 1 mV: the DC solution landed on the
+        # metastable point and stays there; below it their difference only
+        # wobbles around 0, no upset)
+        met = m.separation_collapse(x, q, qb)
+        before = x > met if np.isfinite(met) else np.ones(len(x), bool)
+        up = m.first_flip(x[before], q[before], qb[before]) if before.sum() > 1 else np.nan
     if not np.isfinite(up):
         up = m.step_collapse(x, i, window=VCELL_WINDOW)
     if not np.isfinite(up) and not held.all():
-        # the nodes meet without crossing (a symmetric cell ends metastable): the
-        # state is lost at the first point where they are closer than VCELL_LOST
+        # the nodes meet (or come close) without crossing (a symmetric cell ends
+        # metastable): the state is lost at the first point where they are
+        # closer than VCELL_LOST
         up = float(x[np.argmin(held)])
     # no upset down to VCELL = 0 with the state held throughout: the whole supply
     rm = vdd - up if np.isfinite(up) else vdd
@@ -168,7 +174,10 @@ def parse_retention(d, seed, cond, var):
         # loop), not the last point of its butterfly sweep: ngspice ends the 0..V
         # sweep one step short when V/npts rounds up (0.1388 V for the 0.14 V point)
         vr.append(round(r["vdd_start"] - k * r["resolution"], 9))
-        snm.append(m.snm(xa[:n], aa[:n], bb[:n]))
+        try:
+            snm.append(m.snm(xa[:n], aa[:n], bb[:n]))
+        except ValueError:      # both curves on one side of the diagonal: one state only (no lobe)
+            snm.append(0.0)
     vr, snm = np.array(vr), np.array(snm)
     expected = int(round((r["vdd_start"] - r["vdd_stop"]) / r["resolution"])) + 1
     if len(vr) != expected:
@@ -183,14 +192,15 @@ def parse_leakage(d, seed, cond, var):
     return {"leak_vdd": lv, "leak_bl": lb + lbb, "leak_total": lv + lb + lbb}, {}
 
 
-def write_window(t, wl, vdd):
+def write_window(t, wl, vdd, tr=None):
     """Word-line rise and fall at VDD/2 of a transient write.  The window ends
     when the word line falls; a word line that never reaches VDD/2 delivers no
     window (rise NaN): judged at the fall of its driver's input."""
     rise = m.crossing(t, wl, vdd / 2, direction=1)
     fall = m.crossing(t, wl, vdd / 2, direction=-1)
+    tr = TRAN if tr is None else tr
     t_r = float(rise[0]) if len(rise) else np.nan
-    t_f = float(fall[fall > t_r][0]) if len(rise) and np.any(fall > t_r) else TRAN["tpre"] + 1e-10 + TRAN["tw"]
+    t_f = float(fall[fall > t_r][0]) if len(rise) and np.any(fall > t_r) else tr["tpre"] + 1e-10 + tr["tw"]
     return t_r, t_f
 
 
@@ -200,10 +210,11 @@ def parse_tran_write(d, seed, cond, var):
     _full_sweep(x, 0, vdd, "trip")
     vtrip = m.trip_voltage(x, qb_of_q)
     t, (bl, blb, wl, q, qb) = read_wrdata(d / f"tw_{seed}")
-    tstop = TRAN["tpre"] + TRAN["tw"] + 0.6e-9
+    tr = {**TRAN, **cond.get("tran", {})}
+    tstop = tr["tpre"] + tr["tw"] + 0.6e-9
     if t[-1] < tstop * (1 - 1e-6):
         raise SampleError(f"tran_write: transient stopped at {t[-1]:.3g} s of {tstop:.3g} s")
-    t_r, t_f = write_window(t, wl, vdd)
+    t_r, t_f = write_window(t, wl, vdd, tr)
     vbl_end = float(np.interp(t_f, t, bl))
     flip = m.crossing(t, q - qb, 0.0, direction=-1)
     written = bool(q[-1] < qb[-1])
@@ -244,12 +255,13 @@ class Bench:
         return BENCH_DIR / f"{self.name}.sch"
 
     def control(self, out, vdd, plan, var_params):
+        tran = {**TRAN, **getattr(plan, "tran", {})}
         p = dict(out=out, vdd=f"{vdd:.6g}", step=f"{plan.dc_step:.6g}", blmin=BL_MIN,
                  wlmax=f"{WL_MAX * vdd:.6g}", q0=var_params.get("q0", 0),
                  vstart=plan.retention["vdd_start"], vstop=plan.retention["vdd_stop"],
                  res=plan.retention["resolution"], npts=int(round(0.6 / plan.dc_step)),
-                 vhalf=f"{vdd / 2:.6g}", vblhi=f"{var_params.get('vbl', vdd):.6g}", tstep=TRAN["tstep"],
-                 tstop=f"{TRAN['tpre'] + TRAN['tw'] + 0.6e-9:.6g}")
+                 vhalf=f"{vdd / 2:.6g}", vblhi=f"{var_params.get('vbl', vdd):.6g}", tstep=tran["tstep"],
+                 tstop=f"{tran['tpre'] + tran['tw'] + 0.6e-9:.6g}")
         return (BENCH_DIR / f"{self.ctl}.ctl").read_text().format(**p)
 
 
@@ -267,9 +279,9 @@ BENCHES = {b.name: b for b in [
           {"blsweep_wm": "min", "blsweep_flip": "min"}, description="BL-sweep write margin"),
     Bench("wlsweep_wm", "wlsweep_wm", parse_wlsweep, STATES, {"wlsweep_wm": "min"},
           description="WL-sweep write margin"),
-    Bench("vcell_rm", "vcell_rm", parse_vcell, STATES, {"vcell_rm": "min"}, version=3,
+    Bench("vcell_rm", "vcell_rm", parse_vcell, STATES, {"vcell_rm": "min"}, version=6,
           description="VCELL-sweep read margin"),
-    Bench("retention", "retention", parse_retention, vdd_independent=True, version=2,
+    Bench("retention", "retention", parse_retention, vdd_independent=True, version=3,
           description="Hold SNM vs supply and data retention voltage"),
     Bench("leakage", "leakage", parse_leakage, STATES,
           {"leak_vdd": "max", "leak_bl": "max", "leak_total": "max"}, description="Hold leakage"),

@@ -103,6 +103,7 @@ def _deck_parts(job: Job, body: str, plan):
     q0 = vdd if var.get("q0") == "vdd" else float(var.get("q0", 0.0))
     lib = f"mos_{job.corner}_mismatch" if job.mismatch else f"mos_{job.corner}"
     prm = dict(vdd=vdd, vcell=vdd, vbl=vdd, vblb=vdd, vgnd=0.0, q0=q0, **bench.params)
+    prm.update({k: v for k, v in getattr(plan, "tran", {}).items() if k in bench.params})   # plan timing
     for k, v in job.params:
         prm[k] = v
         if k == "vbl":
@@ -301,7 +302,8 @@ def group_deck(g: Group, bodies, plan, outrels) -> str:
 def _row_of(job, jdir, plan, seed, reason_all=None):
     """The row and curves of one sample of ``job`` from the files in ``jdir``."""
     bench = BENCHES[job.bench]
-    cond = dict(corner=job.corner, temp=job.temp, vdd=job.vdd, retention=plan.retention, **dict(job.params))
+    cond = dict(corner=job.corner, temp=job.temp, vdd=job.vdd, retention=plan.retention,
+                tran=getattr(plan, "tran", {}), **dict(job.params))
     if bench.vdd_independent:
         cond["vdd"] = plan.retention["vdd_start"]
     row = dict(bench=job.bench, variant=job.variant, set=job.set, corner=job.corner,
@@ -420,6 +422,8 @@ def salted(jobs, bodies, plan):
             ctl = "".join(b.control("OUT", 1.2, plan, {"q0": 0.0, **{k: v for k, v in var.items() if k != "q0"}})
                           for var in b.variants.values())
             ver = f"v{b.version}" if b.version > 1 else ""
+            tim = {k: v for k, v in getattr(plan, "tran", {}).items() if k in b.params}
+            ver += repr(tim) if tim else ""   # plan timing (none: the same key as before it existed)
             env = environment_digest(".lib cornerMOSlv.lib mos_tt\n" + bodies[j.bench], init)
             dig[j.bench] = hashlib.sha1((bodies[j.bench] + ctl + repr(b.params) + ver + env).encode()).hexdigest()[:10]
     return [replace(j, salt=dig[j.bench]) for j in jobs]

@@ -209,7 +209,7 @@ def check_csv_inputs(args):
     import pandas as pd
     if args.cmd not in ("datasheet", "assist-report", "array-report", "vmin-report", "view-report", "supply-report"):
         return   # (the patterns subcommand's --patterns are pattern names)
-    for opt in ("results", "patterns", "signoff", "dc_statistics"):
+    for opt in ("results", "patterns", "signoff", "dc_statistics", "compare"):
         vals = getattr(args, opt, None)
         if vals is None or (opt == "signoff" and not Path(vals).exists()):
             continue   # the array report's sign-off table is optional

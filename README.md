@@ -33,11 +33,30 @@ from bitcellmargins.characterize import characterize
 df = characterize("cells/sram6t/sram6t.sch", "plans/quick.yaml", "build/sram6t")   # a pandas DataFrame
 ```
 
+Sign-off of a cell from its three inputs (layout script -> GDS, the kit's full DRC deck, LVS
+against the schematic, kpex extraction, the plan on the schematic and on the extracted cell, the
+spec on both, a datasheet with both side by side; `make signoff-<cell>` for cells/<cell>/):
+
+```
+.venv/bin/bitcellmargins signoff --schematic cells/sram6t_lv/sram6t_lv.sch --layout cells/sram6t_lv/layout.py \
+    --plan plans/sram6t_lv_signoff.yaml --spec cells/sram6t_lv/spec.yaml --out build/signoff-sram6t_lv \
+    --kpex build/pexvenv/bin/kpex
+```
+
+The layout script is called as `$PYTHON_EXE layout.py OUT.gds` and must write a top cell named as
+the schematic's subcircuit; the schematic must be a 6T-style cell (the ports above, 4 NMOS, 2 PMOS).
+Errors name the file and the field (no top cell, pins differing from the schematic, not a 6T cell).
+Exit status 0 signed off, 1 a physical step failed, 2 bad input, 3 a spec row failed that
+NOT_MET.md does not list. The transient-write timing and the retention start come from the plan
+(`tran: {tpre, tw, tr}`, `retention: {vdd_start, ...}`).
+
 ## Layout
 
 | path | what |
 |---|---|
 | `cells/sram6t/` | the 6T cell: `sram6t.sch/.sym`, `spec.yaml`, `hand_analysis.md`, `datasheet.md` (sign-off) |
+| `cells/sram6t_lv/` | the 0.9 V cell: schematic, symbol, `layout.py`, `spec.yaml`, `gate.yaml`, `hand_analysis.md`, `datasheet.md`, `vmin.md` |
+| `cells/<block>/physical.yaml` | options of the generic physical steps (views, LVS flags, extracted views) |
 | `benches/` | xschem DC benches around the cell symbol (`*.sch`) and the ngspice control snippet of one sample (`*.ctl`) |
 | `plans/` | `quick.yaml` (CI-sized), `signoff.yaml` (5 corners x -40/27/125 C x 1.08/1.2/1.32 V x 40 MC, low-VDD series to 0.6 V) |
 | `src/bitcellmargins/` | `plan` (YAML validation), `netlist` (xschem), `simulate` (ngspice runner), `benches`, `metrics` (pure functions), `statistics`, `datasheet`, `cli` |
@@ -88,6 +107,7 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | block | folder | datasheet / reports |
 |---|---|---|
 | 6T cell | `cells/sram6t/` | `datasheet.md` (sign-off, schematic and extracted), `hand_analysis.md`, `spec.yaml`, `vmin.md`, `supply.md`, `reports/{drc,lvs,pex,highsigma,mc500,bench,runner_speed}` |
+| 6T cell for 0.9 V | `cells/sram6t_lv/` | `datasheet.md` (generic sign-off, schematic and extracted), `hand_analysis.md`, `spec.yaml`, `gate.yaml`, `vmin.md` (beside the 1.2 V cell's), `reports/{drc,lvs,pex}` |
 | column periphery, word-line driver | `cells/periphery/` | `reports/{drc,lvs}.txt` |
 | 16x16 array | `cells/array16x16/` | `datasheet.md` (patterns, transient write), `reports/{drc,lvs,pex}.txt` |
 | column sense (StrongARM + latch + DOUT driver) | `cells/colsense/` | `datasheet.md`, `reports/{drc,lvs}.txt` |
@@ -103,11 +123,14 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | `make test` | the test suite (CI) | ~6 min (8 cores, loaded); plan ~15 min on 2 |
 | `make spec-check` | the spec gate, `bitcellmargins check`: every block's `cells/*/gate.yaml` short runs at tt 27 C 1.2 V, sf -40 C 1.08 V, fs 125 C 1.08 V + 40 fixed-seed MC, each spec row with its brief figure, limit, measured value, verdict; prints `NOT_MET.md`; fails on an unlisted FAIL or a stale list (also run by `make test`) | ~9 min on 2 cores (`cells/sram6t/reports/gate_time.txt`) |
 | `make release` | refuses while `NOT_MET.md` holds a row; else the gate, then a git tag | - |
-| `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array | ~2 min |
+| `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array, assist, NBL, colsense, sram16x16 macro, 0.9 V cell | ~8 min |
+| `make drc-<block>` / `lvs-<block>` / `pex-<block>` / `layout-<block>` | the generic physical steps of cells/<block>/ (`bitcellmargins physical`) | <1 min each |
+| `make signoff-<cell>` | generic sign-off of cells/<cell>/ on `plans/<cell>_signoff.yaml` -> `cells/<cell>/datasheet.md` | ~3 h on 2 workers (sram6t_lv) |
+| `make hand-analysis-lv` / `make vmin-lv` | sizing of the 0.9 V cell; its Vmin beside the 1.2 V cell's | ~60 min / ~15 min |
 | `make pex` | klayout-pex (own Python 3.12 venv) RC/CC extraction of the cell, assist blocks and the flattened array | ~12 min |
-| `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~30 min |
+| `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~1 h on 3 workers (27306 schematic + 666 extracted samples) |
 | `make assist` | the drawn (extracted) assist blocks in their benches: VGND(t) per corner, write/hold/BL-sweep with WA low and high x 40 MC, Vmin gain, read after the NMOS precharge, ideal-source reference sweeps -> `cells/assist/datasheet.md` | 64 min + 1 min report (2 workers, loaded machine) |
-| `make nbl` | NBL assist: the drawn colnbl in transient over corners/VDD/load, DC benches at its level (none / VGND / NBL, 40 MC, write Vmin) -> `cells/nbl/datasheet.md`; `make drc-nbl lvs-nbl pex-nbl resim-nbl` its physical views (mk/nbl.mk) | ~60 min (2 workers) |
+| `make nbl` | NBL assist: the drawn colnbl in transient over corners/VDD/load, DC benches at its level (none / VGND / NBL, 40 MC, write Vmin) -> `cells/nbl/datasheet.md`; `make drc-nbl lvs-nbl pex-nbl` its physical views (generic recipes, `cells/nbl/physical.yaml`), `make resim-nbl` the extracted re-simulation (mk/nbl.mk) | ~60 min (2 workers) |
 | `make vmin` | hold/read/write vs VDD at 5 corners, write with the drawn (extracted) assist at 4 -> `cells/sram6t/vmin.md` | 28 min (2 workers, loaded machine) |
 | `make supply` | read under VDD ripple (sine, square, step) and VGND bounce (pulses, over the whole read, sine, square), alone and together, worst phase; tolerated amplitudes; 40 MC of the dynamic read margin (PMOS and NMOS precharge); calibration; handbook worst-case read; importance-sampled P(upset) -> `cells/sram6t/supply.md`, `reports/supply_highsigma.md` | 61 min + 24 min IS (2 workers, loaded machine) |
 | `make array-signoff` | patterns on the 16x16 array (5 corners, assist, extracted RC) -> `cells/array16x16/datasheet.md` | ~45 min |
