@@ -48,6 +48,7 @@ import yaml
 
 from . import metrics as m
 from .benches import BENCH_DIR, BENCHES, ROOT, Bench, SampleError, read_wrdata
+from .characterize import characterize_blocks, substitute_block  # noqa: F401  (substitute_block: tests)
 
 # write cycle of the NBL benches (x ts): precharge released at tpre, WE at tpre+50 ps,
 # WLIN at tpre+100 ps for tw (the array's 300 ps window), NBLEN from WE to WLIN fall + 75 ps
@@ -425,60 +426,11 @@ def dc_plan(study, out, lv, vg):
     return _write_plan(out / "plan_dc.yaml", f"nbl-{study}-dc", sets)
 
 
-def substitute_block(text, name, spice):
-    """The bench netlist ``text`` with the subcircuit ``name`` replaced by the
-    one in the file ``spice`` (e.g. the extracted colnbl); instances are
-    rewritten by port name (the extracted port order differs)."""
-    from .netlist import NetlistError
-    blk = Path(spice).read_text()
-    blk = re.sub(r"\n\+", " ", blk)
-    mm = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n.*?^\.ends[^\n]*", blk, flags=re.I | re.M | re.S)
-    if not mm:
-        raise NetlistError(f"{spice}: no .subckt {name}")
-    new_ports = [p for p in mm.group(1).split() if "=" not in p]
-    old = re.search(rf"^\*?\.subckt\s+{name}\s+([^\n]*)\n.*?^\*?\.ends[^\n]*\n?", text, flags=re.I | re.M | re.S)
-    if not old:
-        raise NetlistError(f"bench has no subcircuit {name}")
-    old_ports = [p.upper() for p in old.group(1).split() if "=" not in p]
-    if sorted(old_ports) != sorted(p.upper() for p in new_ports):
-        raise NetlistError(f"{spice}: ports {new_ports} differ from the schematic's {old_ports}")
-    text = text[:old.start()] + text[old.end():]
-    lines = []
-    for ln in text.splitlines():
-        tok = ln.split()
-        if tok and tok[0][:1] in "xX" and tok[-1] == name and len(tok) == len(old_ports) + 2:
-            nets = dict(zip(old_ports, tok[1:-1]))
-            ln = " ".join([tok[0]] + [nets[p.upper()] for p in new_ports] + [name])
-        lines.append(ln)
-    return "\n".join(lines) + "\n" + mm.group(0) + "\n"
-
-
 def characterize_nbl(plan, out, label="schematic", block=None, workers=2, progress=False):
     """bitcellmargins.characterize for the NBL plans, with ``block`` (a SPICE
     file holding .subckt colnbl, e.g. the extracted view) in place of the
     schematic colnbl in every bench that uses it."""
-    import hashlib
-
-    from .netlist import bench_netlist, cell_from_schematic
-    from .plan import load_plan
-    from .simulate import combine_variants, make_jobs, run_jobs
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    p = load_plan(plan)
-    work = out / "netlists"
-    cell = cell_from_schematic(ROOT / "cells/sram6t/sram6t.sch", work)
-    bodies = {}
-    for b in sorted({b for c in p.conditions for b in c.benches}):
-        body = bench_netlist(BENCHES[b].sch, cell, work / b)
-        if block and re.search(r"^\.subckt\s+colnbl\b", body, flags=re.I | re.M):
-            body = substitute_block(body, "colnbl", block)
-        bodies[b] = body
-    tag = cell.digest + ("-" + hashlib.sha256(Path(block).read_bytes()).hexdigest()[:8] if block else "")
-    rows = run_jobs(make_jobs(p), bodies, p, out / "runs" / f"{label}-{tag}", workers=workers, progress=progress)
-    df = combine_variants(rows)
-    df.insert(0, "view", label)
-    df.to_csv(out / f"results{'' if label == 'schematic' else '_' + label}.csv", index=False)
-    return df
+    return characterize_blocks(plan, out, label, {"colnbl": block} if block else None, workers, progress)
 
 
 def run_study(study, out, workers=2, fault=None, progress=False):
