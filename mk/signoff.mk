@@ -23,7 +23,7 @@
 # $(PYTHON_EXE) (klayout.db), $(KPEX) and $(PDK_ROOT) come from mk/physical.mk and mk/pex.mk.
 
 BCM             ?= $(CURDIR)/.venv/bin/bitcellmargins
-PHYS_BLOCKS     := sram6t periphery assist array16x16 sram6t_lv nbl colsense sram16x16
+PHYS_BLOCKS     := sram6t periphery assist array16x16 sram6t_lv nbl colsense sram16x16 replica
 PHYS_PEX_THREADS ?= 2
 PHYS_TOOLS       = --python-exe $(PYTHON_EXE)
 PEX_TOOLS        = $(PHYS_TOOLS) --kpex $(KPEX) --pex-threads $(PHYS_PEX_THREADS)

@@ -133,12 +133,16 @@ def geometry(sizes: dict | None = None, base: Sizes = SRAM6T) -> dict:
 
 
 def draw_cell(b: lp.Builder, brk: str | None = None, sizes: dict | None = None,
-              gat_b_cut: float = 0.0, sz: Sizes = SRAM6T) -> dict:
+              gat_b_cut: float = 0.0, sz: Sizes = SRAM6T, replica: bool = False) -> dict:
     """Draw the cell into b.  ``sizes`` overrides device widths (um, see
     sizes_of); ``gat_b_cut`` (um) moves the WL_L poly end that much closer to
     the inverter-R poly contact pad (drawn at exactly Gat.b): a poly spacing
     cut for the DRC fault tests.  ``brk`` draws a named broken variant.
-    ``sz``: the cell's own device sizes (widths and gate lengths)."""
+    ``sz``: the cell's own device sizes (widths and gate lengths).
+    ``replica``: the replica cell of cells/replica/replcell.sch -- the storage
+    node QB tied to VDD (Q held at 0): one Metal1 strap in the PR strip from the
+    QB line (PR/M contact) up to the VDD pad of PR/B1, inside the same
+    footprint, so a replica column abuts like an array column."""
     g = geometry(sizes, sz)
     wc, H, W = g["wc"], g["H"], g["W"]
     sn, sp = g["sn"], g["sp"]
@@ -232,6 +236,11 @@ def draw_cell(b: lp.Builder, brk: str | None = None, sizes: dict | None = None,
     b.rect("metal1", g["PRc"] - hc - m1e, yM - hc, g["NRc"] + hc + m1e, yM + hc)
     b.rect("metal1", xqb + dqb - hc - m1e, yqb - hc, xqb + dqb + hc + m1e,
            yM + hc)
+    if replica:
+        # QB -> VDD: the QB line and the VDD pad of PR/B1 are both centred on
+        # PRc and as wide (c + 2*M1.c1): the strap keeps their M1.b clearances
+        # to the Q line and the NWell-tap pad; the QB stub (xqb) stops at yM
+        b.rect("metal1", g["PRc"] - hc - m1e, yM - hc, g["PRc"] + hc + m1e, yB1)
     # Metal2 track positions
     x_bl, x_blb = g["NLc"], g["NRc"]
     x_vssl = snap(x_bl + m2w + R["Mn_b"])            # VSS line right of BL
