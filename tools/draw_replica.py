@@ -13,10 +13,13 @@ replcol (one per macro, beside the 16x16 array):
   wldrv drives RWL from RWLIN (the read word-line clock: high with every read
   word line);
   the detector/driver MPS1-4 + MNS1-2: one inverter RBL -> SAE, PMOS 4 x 2.0 um
-  (its trip point high: SAE rises once RBL has fallen by ~|Vtp|), NMOS 2 x 1.5 um
+  (its trip point high: SAE rises once RBL has fallen by ~|Vtp|), NMOS 2 x 2.0 um
   (holds SAE low while RBL is precharged and resets SAE within the precharge);
-  MPR (PMOS 2.5 um, gate PCHB) speeds the precharge of RBL, whose detector gate
-  load the colperiph precharge alone restores in ~250 ps.
+  MCR, an NMOS capacitor W 3.0 L 1.2 um (~50 fF) on RBL: the replica bit line is
+  loaded so that SAE fires when the read bit line has swung ~0.9 V, the
+  differential the sense amplifier's offset and the cells' read-current mismatch
+  need (cells/replica/datasheet.md); MPR1-3 (PMOS 3 x 2.0 um, gate PCHB) precharge
+  that load within the precharge, beside the colperiph's own device.
   SAE drives the 16 column sense amplifiers of the macro (cells/colsense).
   Sizes and their reasons: cells/replica/datasheet.md, "Hand analysis".
 
@@ -47,7 +50,7 @@ BENCH = ROOT / "benches"
 N = 16
 SUP = ["VDD", "VSS", "VNW", "VSUB"]
 CELL = dict(pd=0.30, pg=0.15, pu=0.15)     # cells/sram6t/sram6t.sch
-W = dict(sae_p=2.0, sae_pf=4, sae_n=1.5, sae_nf=2, pre=2.5, chp=0.6, chn=0.3)
+W = dict(sae_p=2.0, sae_pf=4, sae_n=2.0, sae_nf=2, pre=2.0, pre_f=3, cap_w=3.0, cap_l=1.2, chp=0.6, chn=0.3)
 NCHAIN = 4
 PORTS_L = ["RWLIN", "PCHB"]
 PORTS_R = ["SAE", "RBL"] + SUP
@@ -84,7 +87,11 @@ def replcol(cellpos, cp, wp):
         s.mos("pmos", f"MPS{k + 1}", 1200 + 200 * k, 100, "SAE", "RBL", "VDD", "VDD", W["sae_p"])
     for k in range(W["sae_nf"]):
         s.mos("nmos", f"MNS{k + 1}", 1200 + 200 * k, 300, "SAE", "RBL", "VSS", "VSUB", W["sae_n"])
-    s.mos("pmos", "MPR", 1200, 500, "RBL", "PCHB", "VDD", "VDD", W["pre"])
+    for k in range(W["pre_f"]):
+        s.mos("pmos", f"MPR{k + 1}", 1200 + 200 * k, 500, "RBL", "PCHB", "VDD", "VDD", W["pre"])
+    # the replica bit line's added load: an NMOS capacitor (gate on RBL, in inversion while
+    # RBL is above its threshold, i.e. over the whole swing the detector sees)
+    s.mos("nmos", "MCR", 1200, 700, "VSS", "RBL", "VSS", "VSUB", W["cap_w"], W["cap_l"])
     s.ports([(p, "ipin") for p in PORTS_L] + [("SAE", "opin"), ("RBL", "iopin")] + [(p, "iopin") for p in SUP])
     s.write(OUT / "replcol.sch")
     return symbol(OUT / "replcol.sym", PORTS_L, PORTS_R, dirs=s.dirs)

@@ -216,7 +216,7 @@ N 1820 100 1850 100 {lab=VDD}
 C {lab_pin.sym} 1850 100 2 0 {name=l143 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MNS1
 l=0.13u
-w=1.5u
+w=2.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -232,7 +232,7 @@ N 1220 300 1250 300 {lab=VSUB}
 C {lab_pin.sym} 1250 300 2 0 {name=l147 sig_type=std_logic lab=VSUB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MNS2
 l=0.13u
-w=1.5u
+w=2.0u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -246,9 +246,9 @@ N 1340 300 1380 300 {lab=RBL}
 C {lab_pin.sym} 1340 300 0 0 {name=l150 sig_type=std_logic lab=RBL}
 N 1420 300 1450 300 {lab=VSUB}
 C {lab_pin.sym} 1450 300 2 0 {name=l151 sig_type=std_logic lab=VSUB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MPR
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MPR1
 l=0.13u
-w=2.5u
+w=2.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -262,6 +262,54 @@ N 1140 500 1180 500 {lab=PCHB}
 C {lab_pin.sym} 1140 500 0 0 {name=l154 sig_type=std_logic lab=PCHB}
 N 1220 500 1250 500 {lab=VDD}
 C {lab_pin.sym} 1250 500 2 0 {name=l155 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MPR2
+l=0.13u
+w=2.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1420 450 1420 470 {lab=VDD}
+C {lab_pin.sym} 1420 450 3 0 {name=l156 sig_type=std_logic lab=VDD}
+N 1420 530 1420 550 {lab=RBL}
+C {lab_pin.sym} 1420 550 1 0 {name=l157 sig_type=std_logic lab=RBL}
+N 1340 500 1380 500 {lab=PCHB}
+C {lab_pin.sym} 1340 500 0 0 {name=l158 sig_type=std_logic lab=PCHB}
+N 1420 500 1450 500 {lab=VDD}
+C {lab_pin.sym} 1450 500 2 0 {name=l159 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=MPR3
+l=0.13u
+w=2.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1620 450 1620 470 {lab=VDD}
+C {lab_pin.sym} 1620 450 3 0 {name=l160 sig_type=std_logic lab=VDD}
+N 1620 530 1620 550 {lab=RBL}
+C {lab_pin.sym} 1620 550 1 0 {name=l161 sig_type=std_logic lab=RBL}
+N 1540 500 1580 500 {lab=PCHB}
+C {lab_pin.sym} 1540 500 0 0 {name=l162 sig_type=std_logic lab=PCHB}
+N 1620 500 1650 500 {lab=VDD}
+C {lab_pin.sym} 1650 500 2 0 {name=l163 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MCR
+l=1.2u
+w=3.0u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1220 650 1220 670 {lab=VSS}
+C {lab_pin.sym} 1220 650 3 0 {name=l164 sig_type=std_logic lab=VSS}
+N 1220 730 1220 750 {lab=VSS}
+C {lab_pin.sym} 1220 750 1 0 {name=l165 sig_type=std_logic lab=VSS}
+N 1140 700 1180 700 {lab=RBL}
+C {lab_pin.sym} 1140 700 0 0 {name=l166 sig_type=std_logic lab=RBL}
+N 1220 700 1250 700 {lab=VSUB}
+C {lab_pin.sym} 1250 700 2 0 {name=l167 sig_type=std_logic lab=VSUB}
 C {ipin.sym} 0 -140 0 0 {name=p0 lab=RWLIN}
 C {ipin.sym} 110 -140 0 0 {name=p1 lab=PCHB}
 C {opin.sym} 220 -140 0 0 {name=p2 lab=SAE}
