@@ -88,11 +88,13 @@ def test_lvs_match(work, layouts, netlists, top):
     assert sorted(ports) == sorted(p for p in sch.split() if "=" not in p)
     if top == "replcol":
         ext = _extracted(work, f"lvs_{top}", top)
-        # the detector as drawn (parallel fingers combined by the deck): MPS 4 x 2.0, MNS 2 x 1.5, MPR 2.5;
-        # the 16 replica access devices PG_R on RWL combined (16 x 0.15)
+        # the detector as drawn (parallel fingers combined by the deck): MPS 4 x 2.0, MNS 2 x 2.0,
+        # MPR 3 x 2.0; the RBL load MCR (W 3.0 L 1.2, source = drain = VSS); the 16 replica access
+        # devices PG_R on RWL combined (16 x 0.15)
         for dev in (r"(VDD RBL SAE|SAE RBL VDD) VDD sg13_lv_pmos L=0\.13u W=8u",
-                    r"(RBL PCHB VDD|VDD PCHB RBL) VDD sg13_lv_pmos L=0\.13u W=2\.5u",
-                    r"(VSS RBL SAE|SAE RBL VSS) VSUB sg13_lv_nmos L=0\.13u W=3u", r"sg13_lv_nmos L=0\.13u W=2\.4u"):
+                    r"(RBL PCHB VDD|VDD PCHB RBL) VDD sg13_lv_pmos L=0\.13u W=6u",
+                    r"(VSS RBL SAE|SAE RBL VSS) VSUB sg13_lv_nmos L=0\.13u W=4u",
+                    r"VSS RBL VSS VSUB sg13_lv_nmos L=1\.2u W=3u", r"sg13_lv_nmos L=0\.13u W=2\.4u"):
             assert re.search(dev, ext), dev
 
 

@@ -26,13 +26,19 @@ replcol.gds      the replica column (top ``replcol``), one sram6t column of the
     at x = 4.00 .. 4.20, which the wldrv's Metal3 WL output (row 0) joins;
   * detector / driver below colperiph (y < -6), device sizes of replcol.sch:
     MPS1..4 (W 2.0, RBL -> SAE) one P+ Activ with four vertical gates (S/D shared:
-    VDD SAE VDD SAE VDD), MPR (W 2.5, gate PCHB, RBL to VDD) below the VDD Metal1
-    rail, both in one NWell tied to VDD (N+ tap beside MPR); MNS1..2 (W 1.5) one
-    N+ Activ (VSS SAE VSS) right of the NWell, a substrate tie below it; the RBL
-    gates joined by a horizontal poly bar whose contact sits under the RBL Metal2
-    track (the cell BL track continued down through colperiph; it also takes
-    MPR's drain); PCHB from the colperiph poly line continued into the corner,
-    a contact stack to Metal3 at x = 5.00, down to MPR's gate contact;
+    VDD SAE VDD SAE VDD), MPR1..3 (W 2.0, gate PCHB, RBL to VDD; S/D RBL VDD RBL
+    VDD, the RBL columns joined by Via1 + a Metal2 bar to the RBL track) below the
+    VDD Metal1 rail, both in one NWell tied to VDD (N+ tap beside MPR); MNS1..2
+    (W 2.0) one N+ Activ (VSS SAE VSS) right of the NWell, a substrate tie below
+    it; MCR (the RBL load: NMOS W 3.0 L 1.2, gate RBL, source = drain = VSS) its
+    own N+ Activ Act.b right of MNS (x = 8.23 .. 10.11, y = -9.50 .. -6.50), one
+    vertical gate, both S/D columns on VSS (the left one on the VSS line and the
+    wldrv VSS Metal2 rail, the right one joined by a Metal1 bar below the Activ);
+    the RBL gates (MPS, MNS, MCR) joined by a horizontal poly bar whose contact
+    sits under the RBL Metal2 track (the cell BL track continued down through
+    colperiph; it also takes MPR's drains); PCHB from the colperiph poly line
+    continued into the corner, a contact stack to Metal3 at x = 5.10, down to the
+    contact of the MPR gates' poly bar below their Activ;
     SAE: the Metal1 bar over the gates -> Metal2 -> Metal3 at y = -8.40 (the
     height of the macro's SAE rail), out to the column's left edge (x = 0);
   * pins (Metal*.pin + Metal*.text on drawn metal): RWLIN (wldrv input pad),
@@ -116,49 +122,56 @@ def row_y(r: int, y: float) -> float:
 
 # ------------------------------------------------------------------ detector / driver
 # Device sizes of cells/replica/replcol.sch (LVS compares them): MPS1..4 (W 2.0, D=SAE
-# G=RBL S=VDD), MNS1..2 (W 1.5, D=SAE G=RBL S=VSS), MPR (W 2.5, D=RBL G=PCHB S=VDD),
-# the PMOS bodies VDD.  Each group is one Activ with vertical gates (S/D shared) on a
-# 0.51 um pitch (contact 0.16 + 2 x Cnt.f 0.11 + L).
+# G=RBL S=VDD), MNS1..2 (W 2.0, D=SAE G=RBL S=VSS), MPR1..3 (W 2.0, D=RBL G=PCHB S=VDD),
+# the PMOS bodies VDD; MCR (W 3.0 L 1.2, G=RBL, D=S=VSS: the RBL load capacitor).
+# Each group is one Activ with vertical gates (S/D shared) on a 0.51 um pitch
+# (contact 0.16 + 2 x Cnt.f 0.11 + L).
 W_P, NF_P = 2.0, 4
-W_N, NF_N = 1.5, 2
-W_R = 2.5
+W_N, NF_N = 2.0, 2
+W_R, NF_R = 2.0, 3
+W_C, L_C = 3.0, 1.2
 CA = R["Cnt_a"]
-SD_PITCH = lp.snap(CA + 2 * R["Cnt_f"] + permod.L)          # 0.51
 SD_HALF = lp.snap(CA / 2 + R["Cnt_c"])                       # contact column centre to Activ edge
 X_RBL = col_x(permod.X_BL)                                   # 2.87: RBL Metal2 track
 XP0 = lp.snap(X_RBL + 0.40)                                  # MPS / MPR Activ left edge
-YP0 = -8.50                                                  # MPS Activ bottom
-XN0 = lp.snap(XP0 + 3.00)                                    # MNS Activ left edge
+YP0 = -8.50                                                  # MPS / MNS Activ bottom (their tops and MCR's at YP0 + W_P)
+XN0 = 6.70                                                   # MNS Activ left edge (its VSS line M1.b
+                                                             # right of the VDD Metal1 rail's end)
 YB = lp.snap(YP0 + W_P + R["Gat_d"] + HL)                    # RBL poly bar centre (Gat.d to Activ)
-X_PCHB = 5.00                                                # PCHB Metal3 lane (corner -> MPR)
+X_PCHB = 5.10                                                # PCHB Metal3 lane (corner -> MPR gates;
+                                                             # their contact Gat.b right of the last gate)
 M1S = 0.22                                                   # S/D Metal1 strip width
 
 
-def fingers(x0, nf):
-    """S/D column and gate x of an Activ from x0 with nf gates -> (sd, gates, right edge)."""
-    sd = [lp.snap(x0 + SD_HALF + k * SD_PITCH) for k in range(nf + 1)]
-    return sd, [lp.snap(x + SD_PITCH / 2) for x in sd[:-1]], lp.snap(sd[-1] + SD_HALF)
+def fingers(x0, nf, L=permod.L):
+    """S/D column and gate x of an Activ from x0 with nf gates of length L -> (sd, gates, right edge)."""
+    pitch = lp.snap(CA + 2 * R["Cnt_f"] + L)
+    sd = [lp.snap(x0 + SD_HALF + k * pitch) for k in range(nf + 1)]
+    return sd, [lp.snap(x + pitch / 2) for x in sd[:-1]], lp.snap(sd[-1] + SD_HALF)
 
 
-def cont_ys(y0, w):
-    """Contact y positions in an S/D column of height w from y0 (Cnt.c to the Activ ends, Cnt.b pitch)."""
+def cont_ys(y0, w, centre=False):
+    """Contact y positions in an S/D column of height w from y0 (Cnt.c to the Activ ends, Cnt.b pitch;
+    ``centre``: the column centred in the Activ)."""
     n = int((w - 2 * R["Cnt_c"] + R["Cnt_b"]) / (CA + R["Cnt_b"]) + 1e-9)
-    return [lp.snap(y0 + SD_HALF + k * (CA + R["Cnt_b"])) for k in range(n)]
+    off = lp.snap((w - n * CA - (n - 1) * R["Cnt_b"]) / 2 - R["Cnt_c"]) if centre else 0.0
+    return [lp.snap(y0 + off + SD_HALF + k * (CA + R["Cnt_b"])) for k in range(n)]
 
 
-def finger_block(b: lp.Builder, x0, y0, w, nf, gate_top=None):
-    """One Activ (x0, y0; height w = the device W) with nf vertical gates and its
-    S/D contact columns; gates from Gat.c below the Activ up to ``gate_top``
-    (None: the caller draws them).  Returns (S/D x, gate x, contact y)."""
-    xs, xg, x1 = fingers(x0, nf)
+def finger_block(b: lp.Builder, x0, y0, w, nf, gate_top=None, L=permod.L, gate_bot=None, centre=False):
+    """One Activ (x0, y0; height w = the device W) with nf vertical gates of length L and its
+    S/D contact columns; gates from ``gate_bot`` (default Gat.c below the Activ) up to
+    ``gate_top`` (None: Gat.c above the Activ).  Returns (S/D x, gate x, contact y)."""
+    xs, xg, x1 = fingers(x0, nf, L)
     b.rect("activ", x0, y0, x1, y0 + w)
-    ys = cont_ys(y0, w)
+    ys = cont_ys(y0, w, centre)
     for x in xs:
         for y in ys:
             b.contact(x, y)
-    if gate_top is not None:
-        for x in xg:
-            b.rect("gatpoly", x - HL, y0 - R["Gat_c"], x + HL, gate_top)
+    y_lo = y0 - R["Gat_c"] if gate_bot is None else gate_bot
+    y_hi = y0 + w + R["Gat_c"] if gate_top is None else gate_top
+    for x in xg:
+        b.rect("gatpoly", x - L / 2, y_lo, x + L / 2, y_hi)
     return xs, xg, ys
 
 
@@ -172,10 +185,9 @@ def sd_strip(b: lp.Builder, x, ys, to=None):
 
 def draw_detector(b: lp.Builder, vdd_x: float, vss_x: float, space_cut: float = 0.0) -> dict:
     """MPS (the RBL -> SAE inverter's PMOS) with MPR below it in one NWell tied
-    to VDD, MNS right of them; ``vdd_x`` / ``vss_x``: the Metal2 supply rails.
-    Returns the points the column joins: the VDD rail y, the VSS line y, the
-    RBL bar y, the PCHB contact (MPR gate), the MPR drain row."""
-    ec = R["Gat_c"]
+    to VDD, MNS right of them, MCR right of MNS; ``vdd_x`` / ``vss_x``: the Metal2
+    supply rails.  Returns the points the column joins: the VDD rail y, the VSS
+    line y, the RBL bar y, the PCHB contact (MPR gates), the MPR drain row."""
     m1e = R["M1_c1"]
     # ---- MPS: S/D VDD SAE VDD SAE VDD, gates up to the RBL bar
     xs, xg, ys = finger_block(b, XP0, YP0, W_P, NF_P, YB + HL)
@@ -188,25 +200,26 @@ def draw_detector(b: lp.Builder, vdd_x: float, vss_x: float, space_cut: float = 
         sd_strip(b, x, ys, y_rail if k % 2 == 0 else y_sae1)
     b.rect("metal1", xs[0] - M1S / 2, y_rail - 0.15, vdd_x + HV, y_rail + 0.15)
     b.via1(vdd_x, y_rail)
-    # ---- MPR below the rail: S/D RBL | PCHB | VDD, its drain strip ending M1.b below the rail
+    # ---- MPR1..3 below the rail: S/D RBL VDD RBL VDD, the RBL strips ending M1.b below the rail;
+    # the gates joined by a poly bar below the Activ (its contact under the PCHB Metal3 lane)
     yr1 = lp.snap(y_rail - 0.15 - R["M1_b"] - m1e + R["Cnt_c"])            # Activ top
     yr0 = lp.snap(yr1 - W_R)
-    xr, xgr, yrc = finger_block(b, XP0, yr0, W_R, 1)
+    y_pc = lp.snap(yr0 + SD_HALF - CA / 2 - m1e - R["M1_b"] - 0.15)     # PCHB contact (pad M1.b below the strips)
+    xr, xgr, yrc = finger_block(b, XP0, yr0, W_R, NF_R, gate_bot=y_pc - HL)
     xr1 = lp.snap(xr[-1] + SD_HALF)
-    sd_strip(b, xr[0], yrc)                        # RBL
-    sd_strip(b, xr[1], yrc, y_rail)                # VDD
-    y_d = lp.snap((yr0 + yr1) / 2)                 # MPR drain -> RBL track (Via1)
-    b.rect("metal1", X_RBL - 0.15, y_d - 0.15, xr[0] + M1S / 2, y_d + 0.15)
-    b.via1(X_RBL, y_d)
-    # PCHB: gate down to a poly contact below the Activ (Cnt.e), Metal1 -> Via1 -> Metal2 -> Via2
-    # (its Metal1 pad M1.b below the S/D strips, which end M1.c1 below the bottom contacts)
-    y_pc = lp.snap(yr0 + SD_HALF - CA / 2 - m1e - R["M1_b"] - 0.15)
-    b.rect("gatpoly", xgr[0] - HL, y_pc, xgr[0] + HL, yr1 + ec)
-    b.poly_contact(xgr[0], y_pc)
-    b.m1_pad(xgr[0], y_pc)
-    b.via1(xgr[0], y_pc)
-    b.crect("metal2", xgr[0], y_pc, 0.38, 0.38)
-    b.via2(xgr[0], y_pc)
+    for k, x in enumerate(xr):
+        sd_strip(b, x, yrc, None if k % 2 == 0 else y_rail)
+    y_d = lp.snap((yr0 + yr1) / 2)                 # MPR drains -> RBL track: Via1 + a Metal2 bar
+    for x in xr[0::2]:
+        b.via1(x, y_d)
+    b.rect("metal2", X_RBL - M2W / 2, y_d - M2W / 2, xr[-2] + HV, y_d + M2W / 2)
+    assert X_PCHB - (CA / 2 + R["Cnt_d"]) - (xgr[-1] + HL) >= R["Gat_b"] - 1e-9
+    b.rect("gatpoly", xgr[0] - HL, y_pc - HL, X_PCHB, y_pc + HL)
+    b.poly_contact(X_PCHB, y_pc)
+    b.m1_pad(X_PCHB, y_pc)
+    b.via1(X_PCHB, y_pc)
+    b.crect("metal2", X_PCHB, y_pc, 0.38, 0.38)
+    b.via2(X_PCHB, y_pc)
     # ---- pSD, N+ tap (right of MPR, Metal1 up to the rail), NWell
     pi = R["pSD_i"]
     b.rect("psd", XP0 - pi, YP0 - pi, xp1 + pi, YP0 + W_P + pi)
@@ -216,12 +229,15 @@ def draw_detector(b: lp.Builder, vdd_x: float, vss_x: float, space_cut: float = 
     b.ntap(xt0, yt - 0.21, xt0 + 0.30, yt + 0.21, xt0 + 0.15, yt)
     b.rect("metal1", xt0 + 0.02, yt - 0.21, xt0 + 0.28, y_rail)
     nw = (lp.snap(XP0 - R["NW_c"]), lp.snap(yr0 - R["NW_c"]),
-          lp.snap(xp1 + R["NW_c"]), lp.snap(YP0 + W_P + R["NW_c"]))
+          lp.snap(max(xp1 + R["NW_c"], xt0 + 0.30 + R["NW_e"])), lp.snap(YP0 + W_P + R["NW_c"]))
     b.rect("nwell", *nw)
-    # ---- MNS: S/D VSS SAE VSS, Activ top level with MPS, gates up to the RBL bar
+    assert XN0 - nw[2] >= R["NW_d"] - 1e-9
+    # ---- MNS: S/D VSS SAE VSS, Activ level with MPS, gates up to the RBL bar
     yn0 = lp.snap(YP0 + W_P - W_N)
     xn, xgn, ync = finger_block(b, XN0, yn0, W_N, NF_N, YB + HL)
+    xn1 = lp.snap(xn[-1] + SD_HALF)
     y_vss = lp.snap(ync[0] - CA / 2 - m1e - R["M1_b"] - 0.15)   # VSS line centre, M1.b below the SAE strip
+    assert xn[0] - M1S / 2 - (vdd_x + HV) >= R["M1_b"] - 1e-9  # the VSS line beside the VDD rail's end
     for k, x in enumerate(xn):
         sd_strip(b, x, ync, y_vss if k % 2 == 0 else y_sae1)
     b.rect("metal1", xn[0] - M1S / 2, y_vss - 0.15, vss_x + HV, y_vss + 0.15)
@@ -231,8 +247,18 @@ def draw_detector(b: lp.Builder, vdd_x: float, vss_x: float, space_cut: float = 
     b.ptap(xt - 0.15, ytp - 0.21, xt + 0.15, ytp + 0.21, xt, ytp)
     b.rect("psd", xt - 0.18, ytp - 0.35, xt + 0.18, ytp + 0.35)
     b.crect("metal1", xt, ytp, 0.26, 0.42)
-    # ---- RBL poly bar over all RBL gates, its contact under the RBL track
-    b.rect("gatpoly", X_RBL, YB - HL, xgn[-1] + HL, YB + HL)
+    # ---- MCR: the RBL load (NMOS capacitor), Act.b right of MNS, top level with it; one
+    # vertical gate (L 1.2) up to the RBL bar; both S/D columns on VSS (the left one on the
+    # VSS line and the VSS Metal2 rail, the right one joined to it by a Metal1 bar below)
+    xc0 = lp.snap(xn1 + R["Act_b"])
+    yc0 = lp.snap(YP0 + W_P - W_C)
+    xc, xgc, ycc = finger_block(b, xc0, yc0, W_C, 1, YB + HL, L=L_C, centre=True)
+    y_cb = lp.snap(yc0 - 0.26)                     # Metal1 bar below the Activ (over the gate's end)
+    for x in xc:
+        sd_strip(b, x, ycc, y_cb)
+    b.rect("metal1", xc[0] - M1S / 2, y_cb, xc[1] + M1S / 2, yc0)
+    # ---- RBL poly bar over all RBL gates (MPS, MNS, MCR), its contact under the RBL track
+    b.rect("gatpoly", X_RBL, YB - HL, xgc[-1] + L_C / 2, YB + HL)
     b.poly_contact(X_RBL, YB)
     b.m1_pad(X_RBL, YB)
     b.via1(X_RBL, YB)
@@ -243,7 +269,8 @@ def draw_detector(b: lp.Builder, vdd_x: float, vss_x: float, space_cut: float = 
     b.rect("metal2", x_sv - M2W / 2, Y_SAE - H2, x_sv + M2W / 2, y_sv + HV)
     b.via2(x_sv, Y_SAE)
     b.rect("metal3", 0.0, Y_SAE - 0.15, x_sv + H2, Y_SAE + 0.15)
-    return dict(y_rail=y_rail, y_vss=y_vss, yb=YB, pchb=(xgr[0], y_pc), y_d=y_d, nw=nw)
+    mcr = (xc0, yc0, xc[-1] + SD_HALF, yc0 + W_C)
+    return dict(y_rail=y_rail, y_vss=y_vss, yb=YB, pchb=(X_PCHB, y_pc), y_d=y_d, nw=nw, mcr=mcr)
 
 
 # ------------------------------------------------------------------ replcol
@@ -298,10 +325,10 @@ def draw_replcol(ly: kdb.Layout, brk: str | None = None, space_cut: float = 0.0)
     b.rect("metal2", x_cvss - M2W / 2, y_vss - HV, x_cvss + M2W / 2, 0.0)
     b.via1(x_cvss, y_vss)
     # RBL: the cell BL track continued below the colperiph write driver to the detector
-    # (RBL gate bar contact, MPR drain)
+    # (RBL gate bar contact, the MPR drains' Metal2 bar)
     b.rect("metal2", X_RBL - M2W / 2, det["y_d"] - HV, X_RBL + M2W / 2, -3.6)
     # PCHB: the colperiph PCHB poly line continued into the corner, a contact stack to
-    # Metal3, down the X_PCHB lane and left to the MPR gate contact
+    # Metal3, down the X_PCHB lane to the MPR gates' contact
     ypl = -1.3
     b.rect("gatpoly", W, ypl - HL, X_PCHB + 0.15, ypl + HL)
     b.poly_contact(X_PCHB, ypl)
@@ -310,8 +337,8 @@ def draw_replcol(ly: kdb.Layout, brk: str | None = None, space_cut: float = 0.0)
     b.crect("metal2", X_PCHB, ypl, 0.38, 0.38)
     b.via2(X_PCHB, ypl)
     xpc, ypc = det["pchb"]
-    b.rect("metal3", X_PCHB - M3W / 2, ypc - M3W / 2, X_PCHB + M3W / 2, ypl + H2)
-    b.rect("metal3", xpc - H2, ypc - M3W / 2, X_PCHB + M3W / 2, ypc + M3W / 2)
+    assert abs(xpc - X_PCHB) < 1e-9
+    b.rect("metal3", X_PCHB - M3W / 2, ypc - H2, X_PCHB + M3W / 2, ypl + H2)
 
     # RWL: Metal3 stubs from every row's word line to the spine
     ys = [row_y(r, permod.Y_WL) for r in range(N)]
