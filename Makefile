@@ -63,6 +63,7 @@ hand-compare: $(STAMP)
 -include mk/nbl.mk
 -include mk/runner.mk
 -include mk/views.mk
+-include mk/replica.mk
 
 clean:
 	rm -rf build

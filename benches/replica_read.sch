@@ -278,135 +278,47 @@ C {lab_pin.sym} 1440 220 2 0 {name=l236 sig_type=std_logic lab=dout}
 C {lab_pin.sym} 1440 240 2 0 {name=l237 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 260 2 0 {name=l238 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 280 2 0 {name=l239 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 200 0 0 {name=xsl1}
-C {lab_pin.sym} 1580 220 0 0 {name=l240 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 240 0 0 {name=l241 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 260 0 0 {name=l242 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 220 2 0 {name=l243 sig_type=std_logic lab=dl1}
-C {lab_pin.sym} 1740 240 2 0 {name=l244 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 260 2 0 {name=l245 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 280 2 0 {name=l246 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 400 0 0 {name=xsl2}
-C {lab_pin.sym} 1580 420 0 0 {name=l247 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 440 0 0 {name=l248 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 460 0 0 {name=l249 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 420 2 0 {name=l250 sig_type=std_logic lab=dl2}
-C {lab_pin.sym} 1740 440 2 0 {name=l251 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 460 2 0 {name=l252 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 480 2 0 {name=l253 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 600 0 0 {name=xsl3}
-C {lab_pin.sym} 1580 620 0 0 {name=l254 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 640 0 0 {name=l255 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 660 0 0 {name=l256 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 620 2 0 {name=l257 sig_type=std_logic lab=dl3}
-C {lab_pin.sym} 1740 640 2 0 {name=l258 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 660 2 0 {name=l259 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 680 2 0 {name=l260 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 800 0 0 {name=xsl4}
-C {lab_pin.sym} 1580 820 0 0 {name=l261 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 840 0 0 {name=l262 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 860 0 0 {name=l263 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 820 2 0 {name=l264 sig_type=std_logic lab=dl4}
-C {lab_pin.sym} 1740 840 2 0 {name=l265 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 860 2 0 {name=l266 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 880 2 0 {name=l267 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 1000 0 0 {name=xsl5}
-C {lab_pin.sym} 1580 1020 0 0 {name=l268 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1040 0 0 {name=l269 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1060 0 0 {name=l270 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 1020 2 0 {name=l271 sig_type=std_logic lab=dl5}
-C {lab_pin.sym} 1740 1040 2 0 {name=l272 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 1060 2 0 {name=l273 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 1080 2 0 {name=l274 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 1200 0 0 {name=xsl6}
-C {lab_pin.sym} 1580 1220 0 0 {name=l275 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1240 0 0 {name=l276 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1260 0 0 {name=l277 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 1220 2 0 {name=l278 sig_type=std_logic lab=dl6}
-C {lab_pin.sym} 1740 1240 2 0 {name=l279 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 1260 2 0 {name=l280 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 1280 2 0 {name=l281 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 1400 0 0 {name=xsl7}
-C {lab_pin.sym} 1580 1420 0 0 {name=l282 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1440 0 0 {name=l283 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1460 0 0 {name=l284 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 1420 2 0 {name=l285 sig_type=std_logic lab=dl7}
-C {lab_pin.sym} 1740 1440 2 0 {name=l286 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 1460 2 0 {name=l287 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 1480 2 0 {name=l288 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 1600 0 0 {name=xsl8}
-C {lab_pin.sym} 1580 1620 0 0 {name=l289 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1640 0 0 {name=l290 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1660 0 0 {name=l291 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 1620 2 0 {name=l292 sig_type=std_logic lab=dl8}
-C {lab_pin.sym} 1740 1640 2 0 {name=l293 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 1660 2 0 {name=l294 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 1680 2 0 {name=l295 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 1800 0 0 {name=xsl9}
-C {lab_pin.sym} 1580 1820 0 0 {name=l296 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1840 0 0 {name=l297 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 1860 0 0 {name=l298 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 1820 2 0 {name=l299 sig_type=std_logic lab=dl9}
-C {lab_pin.sym} 1740 1840 2 0 {name=l300 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 1860 2 0 {name=l301 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 1880 2 0 {name=l302 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 2000 0 0 {name=xsl10}
-C {lab_pin.sym} 1580 2020 0 0 {name=l303 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2040 0 0 {name=l304 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2060 0 0 {name=l305 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 2020 2 0 {name=l306 sig_type=std_logic lab=dl10}
-C {lab_pin.sym} 1740 2040 2 0 {name=l307 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 2060 2 0 {name=l308 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 2080 2 0 {name=l309 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 2200 0 0 {name=xsl11}
-C {lab_pin.sym} 1580 2220 0 0 {name=l310 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2240 0 0 {name=l311 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2260 0 0 {name=l312 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 2220 2 0 {name=l313 sig_type=std_logic lab=dl11}
-C {lab_pin.sym} 1740 2240 2 0 {name=l314 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 2260 2 0 {name=l315 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 2280 2 0 {name=l316 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 2400 0 0 {name=xsl12}
-C {lab_pin.sym} 1580 2420 0 0 {name=l317 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2440 0 0 {name=l318 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2460 0 0 {name=l319 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 2420 2 0 {name=l320 sig_type=std_logic lab=dl12}
-C {lab_pin.sym} 1740 2440 2 0 {name=l321 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 2460 2 0 {name=l322 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 2480 2 0 {name=l323 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 2600 0 0 {name=xsl13}
-C {lab_pin.sym} 1580 2620 0 0 {name=l324 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2640 0 0 {name=l325 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2660 0 0 {name=l326 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 2620 2 0 {name=l327 sig_type=std_logic lab=dl13}
-C {lab_pin.sym} 1740 2640 2 0 {name=l328 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 2660 2 0 {name=l329 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 2680 2 0 {name=l330 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 2800 0 0 {name=xsl14}
-C {lab_pin.sym} 1580 2820 0 0 {name=l331 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2840 0 0 {name=l332 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 2860 0 0 {name=l333 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 2820 2 0 {name=l334 sig_type=std_logic lab=dl14}
-C {lab_pin.sym} 1740 2840 2 0 {name=l335 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 2860 2 0 {name=l336 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 2880 2 0 {name=l337 sig_type=std_logic lab=vsub}
-C {cells/colsense/colsense.sym} 1600 3000 0 0 {name=xsl15}
-C {lab_pin.sym} 1580 3020 0 0 {name=l338 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 3040 0 0 {name=l339 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 3060 0 0 {name=l340 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1740 3020 2 0 {name=l341 sig_type=std_logic lab=dl15}
-C {lab_pin.sym} 1740 3040 2 0 {name=l342 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 3060 2 0 {name=l343 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1740 3080 2 0 {name=l344 sig_type=std_logic lab=vsub}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=MLT
+l=0.13u
+w=0.6u
+ng=1
+m=30
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2220 50 2220 70 {lab=vss}
+C {lab_pin.sym} 2220 50 3 0 {name=l240 sig_type=std_logic lab=vss}
+N 2220 130 2220 150 {lab=vss}
+C {lab_pin.sym} 2220 150 1 0 {name=l241 sig_type=std_logic lab=vss}
+N 2140 100 2180 100 {lab=sae}
+C {lab_pin.sym} 2140 100 0 0 {name=l242 sig_type=std_logic lab=sae}
+N 2220 100 2250 100 {lab=vsub}
+C {lab_pin.sym} 2250 100 2 0 {name=l243 sig_type=std_logic lab=vsub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 300 0 0 {name=MLP
+l=0.13u
+w=0.3u
+ng=1
+m=30
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2220 250 2220 270 {lab=vdd}
+C {lab_pin.sym} 2220 250 3 0 {name=l244 sig_type=std_logic lab=vdd}
+N 2220 330 2220 350 {lab=vdd}
+C {lab_pin.sym} 2220 350 1 0 {name=l245 sig_type=std_logic lab=vdd}
+N 2140 300 2180 300 {lab=sae}
+C {lab_pin.sym} 2140 300 0 0 {name=l246 sig_type=std_logic lab=sae}
+N 2220 300 2250 300 {lab=vdd}
+C {lab_pin.sym} 2250 300 2 0 {name=l247 sig_type=std_logic lab=vdd}
 C {cells/replica/replcol.sym} 1000 900 0 0 {name=xrep}
-C {lab_pin.sym} 980 920 0 0 {name=l345 sig_type=std_logic lab=wlin}
-C {lab_pin.sym} 980 940 0 0 {name=l346 sig_type=std_logic lab=pchb}
-C {lab_pin.sym} 1140 920 2 0 {name=l347 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 1140 940 2 0 {name=l348 sig_type=std_logic lab=rbl}
-C {lab_pin.sym} 1140 960 2 0 {name=l349 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 980 2 0 {name=l350 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1140 1000 2 0 {name=l351 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 1020 2 0 {name=l352 sig_type=std_logic lab=vsub}
+C {lab_pin.sym} 980 920 0 0 {name=l248 sig_type=std_logic lab=wlin}
+C {lab_pin.sym} 980 940 0 0 {name=l249 sig_type=std_logic lab=pchb}
+C {lab_pin.sym} 1140 920 2 0 {name=l250 sig_type=std_logic lab=sae}
+C {lab_pin.sym} 1140 940 2 0 {name=l251 sig_type=std_logic lab=rbl}
+C {lab_pin.sym} 1140 960 2 0 {name=l252 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 980 2 0 {name=l253 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 1000 2 0 {name=l254 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1140 1020 2 0 {name=l255 sig_type=std_logic lab=vsub}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 100 0 0 {name=MPC1
 l=0.13u
 w=0.6u
@@ -416,13 +328,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 3020 50 3020 70 {lab=vdd}
-C {lab_pin.sym} 3020 50 3 0 {name=l353 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 50 3 0 {name=l256 sig_type=std_logic lab=vdd}
 N 3020 130 3020 150 {lab=ch1}
-C {lab_pin.sym} 3020 150 1 0 {name=l354 sig_type=std_logic lab=ch1}
+C {lab_pin.sym} 3020 150 1 0 {name=l257 sig_type=std_logic lab=ch1}
 N 2940 100 2980 100 {lab=wlin}
-C {lab_pin.sym} 2940 100 0 0 {name=l355 sig_type=std_logic lab=wlin}
+C {lab_pin.sym} 2940 100 0 0 {name=l258 sig_type=std_logic lab=wlin}
 N 3020 100 3050 100 {lab=vdd}
-C {lab_pin.sym} 3050 100 2 0 {name=l356 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3050 100 2 0 {name=l259 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=MNC1
 l=0.13u
 w=0.3u
@@ -432,13 +344,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 3020 250 3020 270 {lab=ch1}
-C {lab_pin.sym} 3020 250 3 0 {name=l357 sig_type=std_logic lab=ch1}
+C {lab_pin.sym} 3020 250 3 0 {name=l260 sig_type=std_logic lab=ch1}
 N 3020 330 3020 350 {lab=vss}
-C {lab_pin.sym} 3020 350 1 0 {name=l358 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 350 1 0 {name=l261 sig_type=std_logic lab=vss}
 N 2940 300 2980 300 {lab=wlin}
-C {lab_pin.sym} 2940 300 0 0 {name=l359 sig_type=std_logic lab=wlin}
+C {lab_pin.sym} 2940 300 0 0 {name=l262 sig_type=std_logic lab=wlin}
 N 3020 300 3050 300 {lab=vsub}
-C {lab_pin.sym} 3050 300 2 0 {name=l360 sig_type=std_logic lab=vsub}
+C {lab_pin.sym} 3050 300 2 0 {name=l263 sig_type=std_logic lab=vsub}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 100 0 0 {name=MPC2
 l=0.13u
 w=0.6u
@@ -448,13 +360,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 3220 50 3220 70 {lab=vdd}
-C {lab_pin.sym} 3220 50 3 0 {name=l361 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3220 50 3 0 {name=l264 sig_type=std_logic lab=vdd}
 N 3220 130 3220 150 {lab=ch2}
-C {lab_pin.sym} 3220 150 1 0 {name=l362 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 3220 150 1 0 {name=l265 sig_type=std_logic lab=ch2}
 N 3140 100 3180 100 {lab=ch1}
-C {lab_pin.sym} 3140 100 0 0 {name=l363 sig_type=std_logic lab=ch1}
+C {lab_pin.sym} 3140 100 0 0 {name=l266 sig_type=std_logic lab=ch1}
 N 3220 100 3250 100 {lab=vdd}
-C {lab_pin.sym} 3250 100 2 0 {name=l364 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3250 100 2 0 {name=l267 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=MNC2
 l=0.13u
 w=0.3u
@@ -464,13 +376,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 3220 250 3220 270 {lab=ch2}
-C {lab_pin.sym} 3220 250 3 0 {name=l365 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 3220 250 3 0 {name=l268 sig_type=std_logic lab=ch2}
 N 3220 330 3220 350 {lab=vss}
-C {lab_pin.sym} 3220 350 1 0 {name=l366 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 350 1 0 {name=l269 sig_type=std_logic lab=vss}
 N 3140 300 3180 300 {lab=ch1}
-C {lab_pin.sym} 3140 300 0 0 {name=l367 sig_type=std_logic lab=ch1}
+C {lab_pin.sym} 3140 300 0 0 {name=l270 sig_type=std_logic lab=ch1}
 N 3220 300 3250 300 {lab=vsub}
-C {lab_pin.sym} 3250 300 2 0 {name=l368 sig_type=std_logic lab=vsub}
+C {lab_pin.sym} 3250 300 2 0 {name=l271 sig_type=std_logic lab=vsub}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 100 0 0 {name=MPC3
 l=0.13u
 w=0.6u
@@ -480,13 +392,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 3420 50 3420 70 {lab=vdd}
-C {lab_pin.sym} 3420 50 3 0 {name=l369 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3420 50 3 0 {name=l272 sig_type=std_logic lab=vdd}
 N 3420 130 3420 150 {lab=ch3}
-C {lab_pin.sym} 3420 150 1 0 {name=l370 sig_type=std_logic lab=ch3}
+C {lab_pin.sym} 3420 150 1 0 {name=l273 sig_type=std_logic lab=ch3}
 N 3340 100 3380 100 {lab=ch2}
-C {lab_pin.sym} 3340 100 0 0 {name=l371 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 3340 100 0 0 {name=l274 sig_type=std_logic lab=ch2}
 N 3420 100 3450 100 {lab=vdd}
-C {lab_pin.sym} 3450 100 2 0 {name=l372 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3450 100 2 0 {name=l275 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 300 0 0 {name=MNC3
 l=0.13u
 w=0.3u
@@ -496,13 +408,13 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 3420 250 3420 270 {lab=ch3}
-C {lab_pin.sym} 3420 250 3 0 {name=l373 sig_type=std_logic lab=ch3}
+C {lab_pin.sym} 3420 250 3 0 {name=l276 sig_type=std_logic lab=ch3}
 N 3420 330 3420 350 {lab=vss}
-C {lab_pin.sym} 3420 350 1 0 {name=l374 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 350 1 0 {name=l277 sig_type=std_logic lab=vss}
 N 3340 300 3380 300 {lab=ch2}
-C {lab_pin.sym} 3340 300 0 0 {name=l375 sig_type=std_logic lab=ch2}
+C {lab_pin.sym} 3340 300 0 0 {name=l278 sig_type=std_logic lab=ch2}
 N 3420 300 3450 300 {lab=vsub}
-C {lab_pin.sym} 3450 300 2 0 {name=l376 sig_type=std_logic lab=vsub}
+C {lab_pin.sym} 3450 300 2 0 {name=l279 sig_type=std_logic lab=vsub}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 100 0 0 {name=MPC4
 l=0.13u
 w=0.6u
@@ -512,13 +424,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 3620 50 3620 70 {lab=vdd}
-C {lab_pin.sym} 3620 50 3 0 {name=l377 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3620 50 3 0 {name=l280 sig_type=std_logic lab=vdd}
 N 3620 130 3620 150 {lab=ch4}
-C {lab_pin.sym} 3620 150 1 0 {name=l378 sig_type=std_logic lab=ch4}
+C {lab_pin.sym} 3620 150 1 0 {name=l281 sig_type=std_logic lab=ch4}
 N 3540 100 3580 100 {lab=ch3}
-C {lab_pin.sym} 3540 100 0 0 {name=l379 sig_type=std_logic lab=ch3}
+C {lab_pin.sym} 3540 100 0 0 {name=l282 sig_type=std_logic lab=ch3}
 N 3620 100 3650 100 {lab=vdd}
-C {lab_pin.sym} 3650 100 2 0 {name=l380 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3650 100 2 0 {name=l283 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MNC4
 l=0.13u
 w=0.3u
@@ -528,26 +440,26 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 3620 250 3620 270 {lab=ch4}
-C {lab_pin.sym} 3620 250 3 0 {name=l381 sig_type=std_logic lab=ch4}
+C {lab_pin.sym} 3620 250 3 0 {name=l284 sig_type=std_logic lab=ch4}
 N 3620 330 3620 350 {lab=vss}
-C {lab_pin.sym} 3620 350 1 0 {name=l382 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 350 1 0 {name=l285 sig_type=std_logic lab=vss}
 N 3540 300 3580 300 {lab=ch3}
-C {lab_pin.sym} 3540 300 0 0 {name=l383 sig_type=std_logic lab=ch3}
+C {lab_pin.sym} 3540 300 0 0 {name=l286 sig_type=std_logic lab=ch3}
 N 3620 300 3650 300 {lab=vsub}
-C {lab_pin.sym} 3650 300 2 0 {name=l384 sig_type=std_logic lab=vsub}
+C {lab_pin.sym} 3650 300 2 0 {name=l287 sig_type=std_logic lab=vsub}
 C {vsource.sym} -600 600 0 0 {name=VDD value="'vdd'" savecurrent=false}
-C {lab_pin.sym} -600 570 3 0 {name=l385 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -600 630 1 0 {name=l386 sig_type=std_logic lab=0}
+C {lab_pin.sym} -600 570 3 0 {name=l288 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -600 630 1 0 {name=l289 sig_type=std_logic lab=0}
 C {vsource.sym} -480 600 0 0 {name=VGND value="0" savecurrent=false}
-C {lab_pin.sym} -480 570 3 0 {name=l387 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -480 630 1 0 {name=l388 sig_type=std_logic lab=0}
+C {lab_pin.sym} -480 570 3 0 {name=l290 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -480 630 1 0 {name=l291 sig_type=std_logic lab=0}
 C {vsource.sym} -360 600 0 0 {name=VSUB value="0" savecurrent=false}
-C {lab_pin.sym} -360 570 3 0 {name=l389 sig_type=std_logic lab=vsub}
-C {lab_pin.sym} -360 630 1 0 {name=l390 sig_type=std_logic lab=0}
-C {vsource.sym} -240 600 0 0 {name=VPCHB value="pwl(0 0 'ts*tpre' 0 'ts*tpre+tr' 'vdd' 'ts*(tpre+tw+1.5e-10)' 'vdd' 'ts*(tpre+tw+1.5e-10)+tr' 0)" savecurrent=false}
-C {lab_pin.sym} -240 570 3 0 {name=l391 sig_type=std_logic lab=pchb}
-C {lab_pin.sym} -240 630 1 0 {name=l392 sig_type=std_logic lab=0}
+C {lab_pin.sym} -360 570 3 0 {name=l292 sig_type=std_logic lab=vsub}
+C {lab_pin.sym} -360 630 1 0 {name=l293 sig_type=std_logic lab=0}
+C {vsource.sym} -240 600 0 0 {name=VPCHB value="pwl(0 0 'ts*tpre' 0 'ts*tpre+tr' 'vdd' 'ts*(tpre+tw+4e-10)' 'vdd' 'ts*(tpre+tw+4e-10)+tr' 0)" savecurrent=false}
+C {lab_pin.sym} -240 570 3 0 {name=l294 sig_type=std_logic lab=pchb}
+C {lab_pin.sym} -240 630 1 0 {name=l295 sig_type=std_logic lab=0}
 C {vsource.sym} -120 600 0 0 {name=VWLIN value="pulse(0 'vdd' 'ts*(tpre+5e-11)' 'tr' 'tr' 'ts*tw' 1)" savecurrent=false}
-C {lab_pin.sym} -120 570 3 0 {name=l393 sig_type=std_logic lab=wlin}
-C {lab_pin.sym} -120 630 1 0 {name=l394 sig_type=std_logic lab=0}
+C {lab_pin.sym} -120 570 3 0 {name=l296 sig_type=std_logic lab=wlin}
+C {lab_pin.sym} -120 630 1 0 {name=l297 sig_type=std_logic lab=0}
 C {code_shown.sym} -600 -200 0 0 {name=STATE only_toplevel=false value=".ic v(x1.Q)=0 v(x1.QB)='vdd' v(xo1.Q)='vdd' v(xo1.QB)=0 v(xo2.Q)='vdd' v(xo2.QB)=0 v(xo3.Q)='vdd' v(xo3.QB)=0 v(xo4.Q)='vdd' v(xo4.QB)=0 v(xo5.Q)='vdd' v(xo5.QB)=0 v(xo6.Q)='vdd' v(xo6.QB)=0 v(xo7.Q)='vdd' v(xo7.QB)=0 v(xo8.Q)='vdd' v(xo8.QB)=0 v(xo9.Q)='vdd' v(xo9.QB)=0 v(xo10.Q)='vdd' v(xo10.QB)=0 v(xo11.Q)='vdd' v(xo11.QB)=0 v(xo12.Q)='vdd' v(xo12.QB)=0 v(xo13.Q)='vdd' v(xo13.QB)=0 v(xo14.Q)='vdd' v(xo14.QB)=0 v(xo15.Q)='vdd' v(xo15.QB)=0 v(xsa.Q)='vdd' v(xsa.QB)=0"}

@@ -26,9 +26,9 @@ replcol (one per macro, beside the 16x16 array):
 Benches:
   replica_read.sch -- one read of the real column (x1 at row 0 holds Q = 0, the
     15 other cells Q = 1: their access devices leak BLB, the worst data) with the
-    drawn colperiph, wldrv and colsense (SAE from the replica; 15 more colsense
-    inputs load SAE as in the macro; 15 more cells load the word line as the row
-    of the array), the replcol under test on the same PCHB and WLIN, and a fixed
+    drawn colperiph, wldrv and colsense (SAE from the replica; the SAE-gated
+    devices of 15 more colsense load SAE as in the macro; 15 more cells load the
+    word line as the row of the array), the replcol under test on the same PCHB and WLIN, and a fixed
     delay chain of 4 inverters from WLIN (kit devices: its delay per condition
     scales the fixed-delay comparison, bitcellmargins.replica).
   sa_offset.sch -- the colsense alone, BL/BLB from sources: input offset by
@@ -125,10 +125,10 @@ def read_bench(rp, cp, wp, csp):
                                                           "VNW": "vdd", "VSUB": "vsub"}, wp)
     s.inst("cells/colsense/colsense.sym", "xsa", 1300, 200, {"BL": "bl", "BLB": "blb", "SAE": "sae", "DOUT": "dout",
                                                              "VDD": "vdd", "VSS": "vss", "VSUB": "vsub"}, csp)
-    for k in range(1, N):      # the other 15 sense amplifiers of the macro on SAE
-        s.inst("cells/colsense/colsense.sym", f"xsl{k}", 1600, 200 * k,
-               {"BL": "vdd", "BLB": "vdd", "SAE": "sae", "DOUT": f"dl{k}", "VDD": "vdd", "VSS": "vss",
-                "VSUB": "vsub"}, csp)
+    # the other 15 sense amplifiers of the macro on SAE: their SAE-gated devices (per amplifier
+    # the tail 2 x 0.6 um NMOS and the output precharge 2 x 0.3 um PMOS, cells/colsense), m = 30
+    s.mos("nmos", "MLT", 2200, 100, "vss", "sae", "vss", "vsub", 0.6, m=2 * (N - 1))
+    s.mos("pmos", "MLP", 2200, 300, "vdd", "sae", "vdd", "vdd", 0.3, m=2 * (N - 1))
     s.inst("cells/replica/replcol.sym", "xrep", 1000, 900,
            {"RWLIN": "wlin", "PCHB": "pchb", "SAE": "sae", "RBL": "rbl", "VDD": "vdd", "VSS": "vss", "VNW": "vdd",
             "VSUB": "vsub"}, rp)
@@ -136,11 +136,12 @@ def read_bench(rp, cp, wp, csp):
     for k in range(NCHAIN):
         s.mos("pmos", f"MPC{k + 1}", 3000 + 200 * k, 100, chain[k + 1], chain[k], "vdd", "vdd", W["chp"])
         s.mos("nmos", f"MNC{k + 1}", 3000 + 200 * k, 300, chain[k + 1], chain[k], "vss", "vsub", W["chn"])
-    # read cycle (x ts, the time scale of a low-VDD cycle): precharge until tpre, WLIN from
-    # tpre + 50 ps for tw, precharge again from tpre + tw + 150 ps (the next cycle: SAE must reset)
+    # read cycle (x ts, the time scale of a low-VDD cycle) as the array's 1 ns cycle: precharge
+    # until tpre (0.3 T), WLIN from tpre + 50 ps (0.35 T) for tw (0.3 T), precharge again from
+    # tpre + tw + 400 ps (the next cycle at 1.0 T: the sense must be done, SAE must reset)
     _sources(s, [("VDD", "vdd", "'vdd'"), ("VGND", "vss", "0"), ("VSUB", "vsub", "0"),
-                 ("VPCHB", "pchb", "pwl(0 0 'ts*tpre' 0 'ts*tpre+tr' 'vdd' 'ts*(tpre+tw+1.5e-10)' 'vdd' "
-                                   "'ts*(tpre+tw+1.5e-10)+tr' 0)"),
+                 ("VPCHB", "pchb", "pwl(0 0 'ts*tpre' 0 'ts*tpre+tr' 'vdd' 'ts*(tpre+tw+4e-10)' 'vdd' "
+                                   "'ts*(tpre+tw+4e-10)+tr' 0)"),
                  ("VWLIN", "wlin", "pulse(0 'vdd' 'ts*(tpre+5e-11)' 'tr' 'tr' 'ts*tw' 1)")])
     # the sense latch starts holding 1 (DOUT high): the read of the stored 0 must flip it
     ic = (".ic v(x1.Q)=0 v(x1.QB)='vdd' " + " ".join(f"v(xo{k}.Q)='vdd' v(xo{k}.QB)=0" for k in range(1, N))

@@ -160,14 +160,18 @@ def _covered(df, s):
 
 
 def evaluate(frames, spec_path, gate=True):
-    """evaluate_spec on the concatenated tables (schematic view), with the layout
-    area beside the spec; gate=True drops the plan-set names from the filters."""
+    """evaluate_spec on the concatenated tables (schematic view, or the view a row's
+    ``where`` names), with the layout area beside the spec; gate=True drops the
+    plan-set names from the filters."""
     df = pd.concat(frames, ignore_index=True)
-    if "view" in df.columns and (df.view == "schematic").any():
-        df = df[df.view == "schematic"]
     spec = yaml.safe_load(Path(spec_path).read_text())
     if gate:
         spec = gate_spec(spec)
+    if "view" in df.columns and (df.view == "schematic").any():
+        # a row is held on the schematic view unless it names its view (the extracted replica
+        # column's self-timed pattern, cells/replica/spec.yaml)
+        spec = dict(spec, specs=[dict(s, where={"view": "schematic", **(s.get("where") or {})})
+                                 for s in spec.get("specs", [])])
     area = layout_area(spec_path)
     ev = evaluate_spec(df, spec, {"area_um2": area} if area else None)
     ev["condition"] = ev["condition"].astype(str).str.replace(f"{ROOT}/", "", regex=False)

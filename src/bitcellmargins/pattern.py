@@ -388,9 +388,11 @@ def write_array_datasheet(pattern_csvs, signoff_results, out_md, area_report=Non
     if (outdir / "reports/extracted_patterns.md").exists():
         L += ["Full-length patterns (checkerboard, half_select at tt and ss) on the extracted array beside the "
               "schematic: [reports/extracted_patterns.md](reports/extracted_patterns.md) (make array-pex-patterns).", ""]
+    from .replica_report import carry as carry_timing   # the read-timing / write-Vmin section (issue 13)
     from .views.report import carry_section     # the hand-over section (issue 11) is kept
-    keep = carry_section(out_md.read_text()) if out_md.exists() else ""
-    atomic_write_text(out_md, "\n".join(L) + "\n" + (f"\n{keep}\n" if keep else ""))
+    old = out_md.read_text() if out_md.exists() else ""
+    keep = "".join(f"\n{k}\n" for k in (carry_timing(old), carry_section(old)) if k)
+    atomic_write_text(out_md, "\n".join(L) + "\n" + keep)
     return out_md
 
 

@@ -143,7 +143,8 @@ GATE = [("tt", 27.0, 1.2), ("ss", -40.0, 1.08), ("ff", 125.0, 1.32)]
 def cmd_gate(a):
     """The CI spec gate's short form (cells/sram16x16/gate.yaml): the committed Liberty read
     access vs a direct ngspice measurement at tt and the two extreme sign-off corners, and the
-    reduced pattern on the transistor-level macro vs the Verilog model -> results.csv."""
+    reduced pattern on the transistor-level macro vs the expected words and the Verilog model at
+    the same three conditions -> results.csv."""
     import pandas as pd
 
     from .. import pattern as P
@@ -167,16 +168,25 @@ def cmd_gate(a):
             r.update(status="error", reason=str(e)[:300])
         rows.append(r)
     ops = P.reduced()["reduced"]
-    r = dict(bench="macro_pattern", corner="tt", temp=27.0, vdd=1.2, **base)
-    try:
-        w = M.run_macro_pattern("reduced", ops, "tt", 27.0, 1.2, out / "runs", body)["words"]
-        exp = [(k, op[1], format(op[2], "016b")) for k, op in enumerate(ops) if op[0] == "r"]
-        v = run_iverilog(Path(a.model), testbench(ops), out / "iverilog")
-        bits = sum(x != y for (_, _, p), (_, _, q) in zip(w, exp) for x, y in zip(p, q))
-        r.update(status="ok", macro_bad_bits=bits, verilog_mismatch_words=len(compare_words(v, w)))
-    except Exception as e:
-        r.update(status="error", reason=str(e)[:300])
-    rows.append(r)
+    exp = [(k, op[1], format(op[2], "016b")) for k, op in enumerate(ops) if op[0] == "r"]
+
+    def pattern(cond):
+        """The reduced pattern on the transistor-level macro at a gate condition, against the
+        expected words and the behavioural Verilog (timing-free: the same words at every corner)."""
+        corner, temp, vdd = cond
+        r = dict(bench="macro_pattern", corner=corner, temp=temp, vdd=vdd, **base)
+        try:
+            w = M.run_macro_pattern("reduced", ops, corner, temp, vdd, out / "runs", body)["words"]
+            v = run_iverilog(Path(a.model), testbench(ops), out / "iverilog" / C.corner_name(corner, temp, vdd))
+            bits = sum(x != y for (_, _, p), (_, _, q) in zip(w, exp) for x, y in zip(p, q))
+            r.update(status="ok", macro_bad_bits=bits, verilog_mismatch_words=len(compare_words(v, w)),
+                     words=";".join(f"{row}:{word}" for _, row, word in w))
+        except Exception as e:
+            r.update(status="error", reason=str(e)[:300])
+        return r
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        rows += list(ex.map(pattern, GATE))
     out.mkdir(parents=True, exist_ok=True)
     pd.DataFrame(rows).to_csv(out / "results.csv", index=False)
     print(pd.DataFrame(rows).to_string(index=False))

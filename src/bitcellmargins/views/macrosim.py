@@ -60,7 +60,11 @@ def deck(ops, corner, temp, vdd, body, cload=CLOAD, title="macro pattern", extra
             for c in range(N):
                 meas.append(f"meas tran do_{k}_{c} find v(dout{c}) at={(k + SAMPLE) * T:.6g}")
     return "\n".join([f"* {title} {corner} {temp}C {vdd}V", f".lib cornerMOSlv.lib mos_{corner}",
-                      f".temp {temp:g}", f".param vdd={vdd:g} vgnd=0", body, *P.stimulus(ops, vdd),
+                      f".temp {temp:g}", f".param vdd={vdd:g} vgnd=0",
+                      # 1 Tohm from every node to ground: with WE = DIN = 0 at the start the node between
+                      # a column's off write-driver devices floats on junction leakage; at ss -40 C the
+                      # transient stalled at its first steps without it (1 pA/V)
+                      ".option rshunt=1e12", body, *P.stimulus(ops, vdd),
                       sae_source(ops, vdd), *loads(cload), ".control", "set noaskquit",
                       f"tran {P.TSTEP:g} {tstop:.6g}", *meas, *extra, "quit", ".endc", ".end", ""])
 

@@ -114,6 +114,7 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | hand-over macro sram16x16 (array + sense) | `cells/sram16x16/` | views in `cells/array16x16/views/` (LEF, Verilog, Liberty x 8 corners, STA report), hand-over section of `cells/array16x16/datasheet.md`, `reports/{drc,lvs}.txt` |
 | assist neighbour (raised VGND, NMOS precharge) | `cells/assist/` | `datasheet.md` (drawn blocks in time and in DC, Vmin gain, precharge), `spec.yaml`, `gate.yaml`, `reports/{drc,lvs,pex,resim}` |
 | negative-bit-line write assist (column periphery `colnbl`) | `cells/nbl/` | `datasheet.md`, `spec.yaml`, `gate.yaml`, `reports/{drc,lvs,pex}.txt`, `reports/resim.md` |
+| replica-bitline self-timing (`replcol`, the self-timed macro `sram16x16rt`) | `cells/replica/` | `datasheet.md` (sense requirement from the colsense offset, replica vs fixed delay over corners / low VDD / MC, self-timed patterns), `spec.yaml`, `gate.yaml`, `reports/{drc,lvs,pex}.txt`, `reports/resim.md` |
 
 ## Make targets
 
@@ -123,7 +124,7 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | `make test` | the test suite (CI) | ~6 min (8 cores, loaded); plan ~15 min on 2 |
 | `make spec-check` | the spec gate, `bitcellmargins check`: every block's `cells/*/gate.yaml` short runs at tt 27 C 1.2 V, sf -40 C 1.08 V, fs 125 C 1.08 V + 40 fixed-seed MC, each spec row with its brief figure, limit, measured value, verdict; prints `NOT_MET.md`; fails on an unlisted FAIL or a stale list (also run by `make test`) | ~9 min on 2 cores (`cells/sram6t/reports/gate_time.txt`) |
 | `make release` | refuses while `NOT_MET.md` holds a row; else the gate, then a git tag | - |
-| `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array, assist, NBL, colsense, sram16x16 macro, 0.9 V cell | ~8 min |
+| `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array, assist, NBL, colsense, sram16x16 macro, 0.9 V cell, replica column and the self-timed macro sram16x16rt | ~8 min |
 | `make drc-<block>` / `lvs-<block>` / `pex-<block>` / `layout-<block>` | the generic physical steps of cells/<block>/ (`bitcellmargins physical`) | <1 min each |
 | `make signoff-<cell>` | generic sign-off of cells/<cell>/ on `plans/<cell>_signoff.yaml` -> `cells/<cell>/datasheet.md` | ~3 h on 2 workers (sram6t_lv) |
 | `make hand-analysis-lv` / `make vmin-lv` | sizing of the 0.9 V cell; its Vmin beside the 1.2 V cell's | ~60 min / ~15 min |
@@ -131,6 +132,8 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | `make signoff` | sign-off plan (40 MC x 50 conditions) on the schematic, nominal on the extracted cell -> `cells/sram6t/datasheet.md` | ~1 h on 3 workers (27306 schematic + 666 extracted samples) |
 | `make assist` | the drawn (extracted) assist blocks in their benches: VGND(t) per corner, write/hold/BL-sweep with WA low and high x 40 MC, Vmin gain, read after the NMOS precharge, ideal-source reference sweeps -> `cells/assist/datasheet.md` | 64 min + 1 min report (2 workers, loaded machine) |
 | `make nbl` | NBL assist: the drawn colnbl in transient over corners/VDD/load, DC benches at its level (none / VGND / NBL, 40 MC, write Vmin) -> `cells/nbl/datasheet.md`; `make drc-nbl lvs-nbl pex-nbl` its physical views (generic recipes, `cells/nbl/physical.yaml`), `make resim-nbl` the extracted re-simulation (mk/nbl.mk) | ~60 min (2 workers) |
+| `make replica` | replica self-timing: replica_read over 5 corners x -40/27/125 C x 1.08/1.2/1.32 V and 0.7-1.0 V, 40 MC of replica_read and of the colsense offset at 6 / 17 conditions, the fixed-delay comparison, self-timed patterns on sram16x16rt -> `cells/replica/datasheet.md` and the read-timing / write-Vmin section of `cells/array16x16/datasheet.md`; `make drc-replica lvs-replica pex-replica resim-replica` its physical views and the extracted re-simulation | ~25 min (6 workers) |
+| `make replica-sweep` / `make resim-replica` / `make replica-pex-macro` | the RBL load (MCR width) against the sense margin (5 widths x 40 MC) -> `cells/replica/reports/design_sweep.md`; schematic vs extracted replica column -> `reports/resim.md`; the whole read path extracted (array + replica), self-timed vs the fixed strobe -> `reports/pex_macro.md` | ~12 min / ~8 min / ~40 min |
 | `make vmin` | hold/read/write vs VDD at 5 corners, write with the drawn (extracted) assist at 4 -> `cells/sram6t/vmin.md` | 28 min (2 workers, loaded machine) |
 | `make supply` | read under VDD ripple (sine, square, step) and VGND bounce (pulses, over the whole read, sine, square), alone and together, worst phase; tolerated amplitudes; 40 MC of the dynamic read margin (PMOS and NMOS precharge); calibration; handbook worst-case read; importance-sampled P(upset) -> `cells/sram6t/supply.md`, `reports/supply_highsigma.md` | 61 min + 24 min IS (2 workers, loaded machine) |
 | `make array-signoff` | patterns on the 16x16 array (5 corners, assist, extracted RC) -> `cells/array16x16/datasheet.md` | ~45 min |

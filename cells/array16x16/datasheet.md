@@ -143,3 +143,37 @@ worst 2.11 % (limit 5 %)
 **Open.** Pins WLIN, WE, PCHB, VNW, VSUB are Metal1 pads and DIN Metal2 tracks inside the periphery (as drawn by the array); a router reaches them only from above through OBS-free Metal3 and stacked vias; Metal3+ pin stubs on the macro edge are not drawn yet. The Liberty is of the schematic view (see above).
 
 <!-- views:end -->
+
+<!-- timing:begin (written by python -m bitcellmargins.replica array-section) -->
+
+## Read timing: replica self-timing vs a fixed delay (cells/replica)
+
+One read of a 16-cell column, SAE from the drawn replica column (cells/replica) or from a fixed delay chain timed at tt 27 C 1.2 V, at 5 corners x -40/27/125 C x 1.08/1.2/1.32 V (nominal devices; worst of each corner shown). The sense requirement is 540 mV (the colsense offset tail, ../replica/datasheet.md). Source: `build/replica/signoff/results.csv` (make replica).
+
+| corner | WL->SAE (replica, range) | dV at SAE, replica (worst) | fixed, equal at tt (worst) | fixed, REQ + 20 % at tt (worst) | wrong reads |
+|---|---|---|---|---|---|
+| ff | 94 ps - 142 ps | 858 mV (125 C 1.08 V) | 850 mV | 566 mV | 0 |
+| fs | 112 ps - 176 ps | 912 mV (125 C 1.08 V) | 909 mV | 607 mV | 0 |
+| sf | 115 ps - 182 ps | 842 mV (125 C 1.08 V) | 840 mV | 514 mV | 0 |
+| ss | 136 ps - 228 ps | 870 mV (125 C 1.08 V) | 871 mV | 545 mV | 0 |
+| tt | 113 ps - 177 ps | 871 mV (125 C 1.08 V) | 872 mV | 568 mV | 0 |
+
+![replica vs fixed](../replica/replica_vs_fixed.png)
+
+Self-timed pattern test on the macro with the replica column (sram16x16rt): 10 of 13 runs read every bit right (checkerboard tt 27 C 1.2 V, march_c- tt 27 C 1.2 V, reduced ff -40 C 1.08 V, reduced ff 125 C 1.32 V, reduced fs -40 C 1.08 V, reduced fs 125 C 1.32 V, reduced sf -40 C 1.08 V, reduced sf 125 C 1.32 V, reduced ss -40 C 1.08 V, reduced ss 125 C 1.32 V, reduced tt -40 C 1.08 V, reduced tt 125 C 1.32 V, reduced tt 27 C 1.2 V).
+
+## Write Vmin: none / raised VGND / NBL assist (cells/nbl)
+
+From the NBL datasheet (make nbl): Lowest VDD at which WNM mu/sigma >= 6.01 (1 Mb, one failing die in a thousand; as cells/sram6t/vmin.md), 27 C, 40 MC samples per point, VDD 0.6-1.2 V; each assist at the level its drawn block reaches at that corner and VDD.
+
+| corner | write Vmin, no assist | write Vmin, raised VGND (drawn vgndassist) | write Vmin, NBL (drawn colnbl) |
+|---|---|---|---|
+| ff | 0.663 V | 0.637 V | <= 0.600 V |
+| fs | <= 0.600 V | <= 0.600 V | <= 0.600 V |
+| sf | 0.936 V | 0.866 V | 0.810 V |
+| ss | 0.749 V | 0.732 V | 0.667 V |
+| tt | 0.709 V | 0.689 V | 0.619 V |
+
+![Vmin](../nbl/nbl_vmin.png)
+
+<!-- timing:end -->
