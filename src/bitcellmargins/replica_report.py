@@ -121,7 +121,7 @@ def plot_mc(df, outdir):
 def _physical(outdir):
     L = []
     rel = [f"[{n}]({n})" for n in ("reports/drc.txt", "reports/lvs.txt", "reports/pex.txt", "reports/resim.md",
-                                   "layout.png") if (outdir / n).exists()]
+                                   "reports/pex_macro.md", "layout.png") if (outdir / n).exists()]
     if rel:
         L += ["## Physical", "", "Layout `layout.py` (klayout.db): replcol and the self-timed macro sram16x16rt. "
               "Kit DRC (full deck, no density), LVS against the schematics, kpex RC of replcol, the extracted "
@@ -135,10 +135,12 @@ def _physical(outdir):
         L += [""]
         if (outdir / "layout.png").exists():
             L += ["![replcol layout](layout.png)", ""]
-        p = outdir / "reports/resim.md"
-        if p.exists():
-            body = p.read_text().split("\n", 2)[-1]
-            L += ["### Schematic vs extracted replica column", "", body.strip(), ""]
+        for n, head in (("reports/resim.md", "Schematic vs extracted replica column"),
+                        ("reports/pex_macro.md", "The whole read path extracted: self-timed vs fixed strobe")):
+            p = outdir / n
+            if p.exists():
+                body = p.read_text().split("\n", 2)[-1]
+                L += [f"### {head}", "", body.strip(), ""]
     return L
 
 
@@ -149,7 +151,14 @@ def write_datasheet(results, spec_path, out_md):
     df = pd.read_csv(results)
     # the paired margin rows, recomputed here with the fixed-delay columns (R.sense_margin_rows)
     df = pd.concat([df[df.bench != "sense_margin"], R.sense_margin_rows(df)], ignore_index=True)
+    # the extracted replica column's self-timed patterns (make resim-replica) for the row that names the view
+    ext = results.parent.parent / "resim" / "patterns" / "patterns_extracted.csv"
+    if ext.exists():
+        df = pd.concat([df, pd.read_csv(ext)], ignore_index=True)
+    if "view" in df.columns:
+        df["view"] = df["view"].fillna("schematic")
     spec = yaml.safe_load(Path(spec_path).read_text())
+    spec = dict(spec, specs=[dict(s, where={"view": "schematic", **(s.get("where") or {})}) for s in spec["specs"]])
     rundir = None
     rd = results.parent / "bench" / "rundir.txt"
     if rd.exists():
@@ -232,7 +241,8 @@ def write_datasheet(results, spec_path, out_md):
               "chain. In a 16-cell column both parts are of the same size (the bit line is short), so the ratio "
               "still moves with the corner; the table below shows by how much.", ""]
     # ------------------------------------------------------------ spec
-    L += ["## Specification", "", "Evaluated on this study (the CI gate runs the short form, cells/replica/gate.yaml).", "",
+    L += ["## Specification", "", "Evaluated on this study, the extracted row on make resim-replica's patterns (the CI "
+          "gate runs the short form, cells/replica/gate.yaml; failing rows are listed in NOT_MET.md).", "",
           _md_table(ev.assign(brief=[str(s.get("brief", "-")) for s in spec["specs"]]),
                     ["name", "brief", "limit", "value", "condition", "result"]), ""]
     # ------------------------------------------------------------ timing table
@@ -306,8 +316,9 @@ def write_datasheet(results, spec_path, out_md):
               "The array's write-and-read patterns (bitcellmargins.pattern, 1 ns cycle) on the transistor-level macro "
               "with the replica column beside the array: SAE comes from the replica, RWLIN pulses with the word line "
               "of every read; DOUT (5 fF) is read at 0.98 T. min dV: the smallest differential towards the stored bit "
-              "over the 16 columns and all reads when SAE rises.", "",
-              _md_table(t, ["pattern", "corner", "temp", "vdd", "result", "rt_reads", "rt_bad_bits", "min_dv",
+              "over the 16 columns and all reads when SAE rises. View extracted: the freshly extracted replica column "
+              "beside the schematic array (make resim-replica).", "",
+              _md_table(t, ["view", "pattern", "corner", "temp", "vdd", "result", "rt_reads", "rt_bad_bits", "min_dv",
                             "max_wl_sae", "sim"]), ""]
     w = plot_waves(df, rundir, outdir)
     if w:
@@ -319,8 +330,9 @@ def write_datasheet(results, spec_path, out_md):
     L += ["## Open", "",
           "- WL shut-off: SAE is the signal to end the word line, but the macro takes its word-line inputs WLIN0..15 "
           "from outside (no decoder in the block); the self-timed pattern keeps the 300 ps word-line pulse.",
-          "- The extracted comparison puts the extracted replica column beside a schematic real column (see "
-          "reports/resim.md).",
+          "- The self-timed read does not fit the 1 ns cycle at -40 C 1.08 V (schematic) nor, extracted, at sf -40 C / "
+          "fs 125 C 1.08 V, where the hand-over macro's fixed strobe fails too (reports/pex_macro.md): the colsense's "
+          "SAE -> DOUT (0.40-0.49 ns there) leaves too little of the cycle (NOT_MET.md).",
           "- The sense amplifier's offset sets the requirement (above); the fix is in cells/colsense.", ""]
     atomic_write_text(out_md, "\n".join(L) + "\n")
     return out_md

@@ -121,8 +121,8 @@ What keeps results safe (issue 14, `src/bitcellmargins/runsafe.py`):
 | target | what | time (8 cores) |
 |---|---|---|
 | `make` | install, characterise the default cell on `plans/quick.yaml` | ~1 min |
-| `make test` | the test suite (CI) | ~6 min (8 cores, loaded); plan ~15 min on 2 |
-| `make spec-check` | the spec gate, `bitcellmargins check`: every block's `cells/*/gate.yaml` short runs at tt 27 C 1.2 V, sf -40 C 1.08 V, fs 125 C 1.08 V + 40 fixed-seed MC, each spec row with its brief figure, limit, measured value, verdict; prints `NOT_MET.md`; fails on an unlisted FAIL or a stale list (also run by `make test`) | ~9 min on 2 cores (`cells/sram6t/reports/gate_time.txt`) |
+| `make test` | the test suite (CI) | 38 min on 2 cores (clean clone, `taskset -c 0,1 .ci/run`, install included: 317 passed) |
+| `make spec-check` | the spec gate, `bitcellmargins check`: every block's `cells/*/gate.yaml` short runs at tt 27 C 1.2 V, sf -40 C 1.08 V, fs 125 C 1.08 V + 40 fixed-seed MC, each spec row with its brief figure, limit, measured value, verdict; prints `NOT_MET.md`; fails on an unlisted FAIL or a stale list (also run by `make test`) | ~15 min on 2 cores (893 s in the clean-clone CI run: replica 419 s, sram16x16 122 s, sram6t 143 s) |
 | `make release` | refuses while `NOT_MET.md` holds a row; else the gate, then a git tag | - |
 | `make drc` / `make lvs` | kit DRC (full rule set, no density) and LVS of cell, 2x2 tile, periphery, array, assist, NBL, colsense, sram16x16 macro, 0.9 V cell, replica column and the self-timed macro sram16x16rt | ~8 min |
 | `make drc-<block>` / `lvs-<block>` / `pex-<block>` / `layout-<block>` | the generic physical steps of cells/<block>/ (`bitcellmargins physical`) | <1 min each |

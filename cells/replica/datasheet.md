@@ -1,6 +1,6 @@
 # replcol: replica-bitline self-timing column
 
-Produced by `make replica` (bitcellmargins.replica run --study signoff, then report) from `build/replica/signoff/results.csv`: 1304 rows, 0 failed samples. Schematic view unless stated; the extracted column is compared at the end.
+Produced by `make replica` (bitcellmargins.replica run --study signoff, then report) from `build/replica/signoff/results.csv`: 1308 rows, 0 failed samples. Schematic view unless stated; the extracted column is compared at the end.
 
 ## What it is
 
@@ -51,7 +51,7 @@ Widest: sigma 85.8 mV at fs 125 C 1.32 V; largest |mu| 11.2 mV. The requirement 
 
 ## Specification
 
-Evaluated on this study (the CI gate runs the short form, cells/replica/gate.yaml).
+Evaluated on this study, the extracted row on make resim-replica's patterns (the CI gate runs the short form, cells/replica/gate.yaml; failing rows are listed in NOT_MET.md).
 
 | name | brief | limit | value | condition | result |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Evaluated on this study (the CI gate runs the short form, cells/replica/gate.yam
 | read_correct | the array pattern test runs self-timed with the replica | ≤ 0  | 0  | ff -40 C 1.08 V | PASS |
 | self_timed_pattern_bits | the array pattern test runs self-timed with the replica at tt and the two extreme conditions | ≤ 0  | 32  | ss -40 C 1.08 V | FAIL |
 | self_timed_pattern_margin | the real bit-line differential at sense-enable time | ≥ 540.0 mV | 898.0 mV | sf -40 C 1.08 V | PASS |
-| self_timed_pattern_bits_extracted | drawn and signed off ... extracted (brief: still working after extraction) | ≤ 0  | - | - | NOT RUN |
+| self_timed_pattern_bits_extracted | drawn and signed off ... extracted (brief: still working after extraction) | ≤ 0  | 40  | fs 125 C 1.08 V | FAIL |
 
 ## Replica against a fixed delay chain timed at tt
 
@@ -191,23 +191,27 @@ Below the operating range (40 conditions at 0.7-1.0 V, the cycle stretched by th
 
 ## Self-timed pattern test (macro sram16x16rt)
 
-The array's write-and-read patterns (bitcellmargins.pattern, 1 ns cycle) on the transistor-level macro with the replica column beside the array: SAE comes from the replica, RWLIN pulses with the word line of every read; DOUT (5 fF) is read at 0.98 T. min dV: the smallest differential towards the stored bit over the 16 columns and all reads when SAE rises.
+The array's write-and-read patterns (bitcellmargins.pattern, 1 ns cycle) on the transistor-level macro with the replica column beside the array: SAE comes from the replica, RWLIN pulses with the word line of every read; DOUT (5 fF) is read at 0.98 T. min dV: the smallest differential towards the stored bit over the 16 columns and all reads when SAE rises. View extracted: the freshly extracted replica column beside the schematic array (make resim-replica).
 
-| pattern | corner | temp | vdd | result | rt_reads | rt_bad_bits | min_dv | max_wl_sae | sim |
-|---|---|---|---|---|---|---|---|---|---|
-| reduced | tt | -40.0 | 1.08 | FAIL | 3.0 | 8.0 | 926 mV | 171 ps | 57 s |
-| reduced | tt | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 1021 mV | 126 ps | 62 s |
-| reduced | ss | -40.0 | 1.08 | FAIL | 3.0 | 32.0 | 925 mV | 220 ps | 56 s |
-| reduced | ss | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 1032 mV | 152 ps | 57 s |
-| reduced | ff | -40.0 | 1.08 | PASS | 3.0 | 0.0 | 919 mV | 135 ps | 55 s |
-| reduced | ff | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 986 mV | 107 ps | 63 s |
-| reduced | sf | -40.0 | 1.08 | FAIL | 3.0 | 16.0 | 898 mV | 178 ps | 65 s |
-| reduced | sf | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 985 mV | 127 ps | 61 s |
-| reduced | fs | -40.0 | 1.08 | PASS | 3.0 | 0.0 | 956 mV | 167 ps | 65 s |
-| reduced | fs | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 1057 mV | 128 ps | 60 s |
-| reduced | tt | 27.0 | 1.2 | PASS | 3.0 | 0.0 | 991 mV | 139 ps | 66 s |
-| checkerboard | tt | 27.0 | 1.2 | PASS | 16.0 | 0.0 | 991 mV | 139 ps | 258 s |
-| march_c- | tt | 27.0 | 1.2 | PASS | 40.0 | 0.0 | 997 mV | 139 ps | 517 s |
+| view | pattern | corner | temp | vdd | result | rt_reads | rt_bad_bits | min_dv | max_wl_sae | sim |
+|---|---|---|---|---|---|---|---|---|---|---|
+| schematic | reduced | tt | -40.0 | 1.08 | FAIL | 3.0 | 8.0 | 926 mV | 171 ps | 57 s |
+| schematic | reduced | tt | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 1021 mV | 126 ps | 62 s |
+| schematic | reduced | ss | -40.0 | 1.08 | FAIL | 3.0 | 32.0 | 925 mV | 220 ps | 56 s |
+| schematic | reduced | ss | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 1032 mV | 152 ps | 57 s |
+| schematic | reduced | ff | -40.0 | 1.08 | PASS | 3.0 | 0.0 | 919 mV | 135 ps | 55 s |
+| schematic | reduced | ff | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 986 mV | 107 ps | 63 s |
+| schematic | reduced | sf | -40.0 | 1.08 | FAIL | 3.0 | 16.0 | 898 mV | 178 ps | 65 s |
+| schematic | reduced | sf | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 985 mV | 127 ps | 61 s |
+| schematic | reduced | fs | -40.0 | 1.08 | PASS | 3.0 | 0.0 | 956 mV | 167 ps | 65 s |
+| schematic | reduced | fs | 125.0 | 1.32 | PASS | 3.0 | 0.0 | 1057 mV | 128 ps | 60 s |
+| schematic | reduced | tt | 27.0 | 1.2 | PASS | 3.0 | 0.0 | 991 mV | 139 ps | 66 s |
+| schematic | checkerboard | tt | 27.0 | 1.2 | PASS | 16.0 | 0.0 | 991 mV | 139 ps | 258 s |
+| schematic | march_c- | tt | 27.0 | 1.2 | PASS | 40.0 | 0.0 | 997 mV | 139 ps | 517 s |
+| extracted | reduced | tt | 27.0 | 1.2 | PASS | 3.0 | 0.0 | 1289 mV | 229 ps | 77 s |
+| extracted | reduced | sf | -40.0 | 1.08 | FAIL | 3.0 | 32.0 | 1153 mV | 287 ps | 75 s |
+| extracted | reduced | fs | 125.0 | 1.08 | FAIL | 3.0 | 40.0 | 1134 mV | 290 ps | 73 s |
+| extracted | reduced | ss | -40.0 | 1.08 | FAIL | 3.0 | 20.0 | 1102 mV | 412 ps | 71 s |
 
 ![waves](replica_waves.png)
 
@@ -225,7 +229,7 @@ Produced by `make replica-sweep` (bitcellmargins.replica sweep): the drawn replc
 
 ## Physical
 
-Layout `layout.py` (klayout.db): replcol and the self-timed macro sram16x16rt. Kit DRC (full deck, no density), LVS against the schematics, kpex RC of replcol, the extracted column re-simulated: [reports/drc.txt](reports/drc.txt) · [reports/lvs.txt](reports/lvs.txt) · [reports/pex.txt](reports/pex.txt) · [reports/resim.md](reports/resim.md) · [layout.png](layout.png)
+Layout `layout.py` (klayout.db): replcol and the self-timed macro sram16x16rt. Kit DRC (full deck, no density), LVS against the schematics, kpex RC of replcol, the extracted column re-simulated: [reports/drc.txt](reports/drc.txt) · [reports/lvs.txt](reports/lvs.txt) · [reports/pex.txt](reports/pex.txt) · [reports/resim.md](reports/resim.md) · [reports/pex_macro.md](reports/pex_macro.md) · [layout.png](layout.png)
 
 - `reports/drc.txt`: area : replcell area: 3.500 um x 1.140 um = 3.990 um2; area : replcol area: 10.550 um x 30.520 um = 322.0 um2; area : sram16x16rt area: 73.900 um x 36.500 um = 2697.4 um2; replcell         violations=0  result=PASS  time=20.9s; replcol          violations=0  result=PASS  time=21.7s; sram16x16rt      violations=0  result=PASS  time=43.3s
 - `reports/lvs.txt`: check: comparator line 'Congratulations! Netlists match.' and no 'Netlists don't match'; (run_lvs.py exits 0, and its summary said PASS on a missing-label mismatch);; W/L are compared by the deck (a size error is a mismatch), pins by name; replcell         result=MATCH  time=6.0s  MOS: layout 6, schematic 6  ports: VSS BL VDD BLB VNW VSUB WL; replcol          result=MATCH  time=6.7s  MOS: layout 98, schematic 119  ports: VSUB PCHB VDD RBL VSS SAE VNW RWLIN; sram16x16rt      result=MATCH  time=10.7s  MOS: layout 2146, schematic 2215  ports: 86 (VSUB VDD VSS DOUT2 DOUT1 DOUT15 ...)
@@ -276,9 +280,19 @@ Self-timed reduced pattern (macro sram16x16rt, DOUT):
 | extracted | reduced | fs | 125.0 | 1.08 | 40.0 | 1133.9 mV | 290.1 ps |
 | extracted | reduced | ss | -40.0 | 1.08 | 20.0 | 1101.7 mV | 412.5 ps |
 
+### The whole read path extracted: self-timed vs fixed strobe
+
+Produced by `make replica-pex-macro` (bitcellmargins.replica pex-macro): the reduced pattern (3 rows written, read back; 1 ns cycle, DOUT sampled at 0.98 T into 5 fF) on the macro with the extracted 16x16 array (`make pex-array`: kpex RC, flattened) and the schematic sense amplifiers; self-timed: the extracted replica column (`make pex-replica`) fires SAE; fixed: SAE from the stimulus at 0.55-0.90 T, the timing the Liberty views characterise. Expected words of the reads: 1010101010101010, 0101010111111111, 0000000000000000.
+
+| condition | self-timed (replica): wrong bits | WL -> SAE (worst read) | dV at SAE (worst column) | fixed strobe (SAE at 0.55 T): wrong bits | words (self-timed) | words (fixed) |
+|---|---|---|---|---|---|---|
+| tt 27 C 1.2 V | 0 | 185 ps | 670 mV | 0 | 0:1010101010101010;1:0101010111111111;2:0000000000000000 | 0:1010101010101010;1:0101010111111111;2:0000000000000000 |
+| sf -40 C 1.08 V | 32 | 239 ps | 574 mV | 24 | 0:0000000000000000;1:1010101010101010;2:0101010111111111 | 0:1010101010101010;1:1010101010101010;2:01010101xxxxxxxx |
+| fs 125 C 1.08 V | 32 | 232 ps | 615 mV | 9 | 0:1111111111111111;1:1010101010101010;2:0101010111111111 | 0:1010101010101010;1:xxxxxxxx1111111x;2:0000000000000000 |
+
 ## Open
 
 - WL shut-off: SAE is the signal to end the word line, but the macro takes its word-line inputs WLIN0..15 from outside (no decoder in the block); the self-timed pattern keeps the 300 ps word-line pulse.
-- The extracted comparison puts the extracted replica column beside a schematic real column (see reports/resim.md).
+- The self-timed read does not fit the 1 ns cycle at -40 C 1.08 V (schematic) nor, extracted, at sf -40 C / fs 125 C 1.08 V, where the hand-over macro's fixed strobe fails too (reports/pex_macro.md): the colsense's SAE -> DOUT (0.40-0.49 ns there) leaves too little of the cycle (NOT_MET.md).
 - The sense amplifier's offset sets the requirement (above); the fix is in cells/colsense.
 
