@@ -221,9 +221,9 @@ def write_datasheet(results, spec_path, out_md):
               f"{(mu_max + 6.1 * w.sigma) * 1e3:.1f} mV, written as {R.REQ * 1e3:.0f} mV. The issue's example (100 mV) "
               "would be crossed by about one amplifier in six: the StrongARM has no reset of its internal nodes "
               "(XL/XR) and small latch devices, and near VDD its input pair is deep in strong inversion, so the latch's "
-              "mismatch reaches the input almost undivided. Exploration (not committed as a design): XL/XR reset "
-              "switches 64.5 -> 53 mV sigma at tt, plus doubled input and latch devices 43.7 mV. A better amplifier is "
-              "the lever for a faster read; with this one the replica must deliver ~0.5 V.", ""]
+              "mismatch reaches the input almost undivided (XL/XR reset switches and larger latch devices are the "
+              "known remedies, not measured here). A better amplifier is the lever for a faster read; with this one "
+              "the replica must deliver ~0.5 V.", ""]
     # ------------------------------------------------------------ hand analysis
     t0 = _sel(nom, "tt", 27, 1.2)
     if not t0.empty:

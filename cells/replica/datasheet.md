@@ -40,7 +40,7 @@ A replica column beside the 16x16 array (`sram16x16rt.sch`: the hand-over macro 
 | ff 125 C 1.32 V | 3 mV | 85 mV | -145 mV | 231 mV | 40 |
 | fs 125 C 1.32 V | -6 mV | 86 mV | -203 mV | 199 mV | 40 |
 
-Widest: sigma 85.8 mV at fs 125 C 1.32 V; largest |mu| 11.2 mV. The requirement of the `sense_margin` row is |mu| + 6.1 sigma = 534.8 mV, written as 540 mV. The issue's example (100 mV) would be crossed by about one amplifier in six: the StrongARM has no reset of its internal nodes (XL/XR) and small latch devices, and near VDD its input pair is deep in strong inversion, so the latch's mismatch reaches the input almost undivided. Exploration (not committed as a design): XL/XR reset switches 64.5 -> 53 mV sigma at tt, plus doubled input and latch devices 43.7 mV. A better amplifier is the lever for a faster read; with this one the replica must deliver ~0.5 V.
+Widest: sigma 85.8 mV at fs 125 C 1.32 V; largest |mu| 11.2 mV. The requirement of the `sense_margin` row is |mu| + 6.1 sigma = 534.8 mV, written as 540 mV. The issue's example (100 mV) would be crossed by about one amplifier in six: the StrongARM has no reset of its internal nodes (XL/XR) and small latch devices, and near VDD its input pair is deep in strong inversion, so the latch's mismatch reaches the input almost undivided (XL/XR reset switches and larger latch devices are the known remedies, not measured here). A better amplifier is the lever for a faster read; with this one the replica must deliver ~0.5 V.
 
 ## Hand analysis (timing at tt 27 C 1.2 V, read off the run)
 
