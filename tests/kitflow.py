@@ -25,9 +25,6 @@ TECH = KIT / "libs.tech" / "klayout" / "tech"
 KIT_XSCHEMRC = KIT / "libs.tech" / "xschem" / "xschemrc"
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
-# module-level mark: skip only when the kit is absent
-requires_kit = pytest.mark.skipif(not KIT.is_dir(), reason=f"{KIT} not installed")
-
 # layers the cells may draw: no SRAM marker (25/0) or other rule-relaxing layer
 ALLOWED_LAYERS = {(1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0), (8, 2),
                   (8, 25), (19, 0), (10, 0), (10, 2), (10, 25), (29, 0),
@@ -72,7 +69,7 @@ def run_lvs(gds: Path, top: str, netlist: Path, rundir: Path, timeout=300,
 
 def require_xschem():
     if shutil.which("xschem") is None:
-        pytest.skip("xschem not found: cannot produce the LVS reference netlists")
+        pytest.fail("xschem not found: cannot produce the LVS reference netlists")
 
 
 def project_xschemrc(d: Path) -> Path:

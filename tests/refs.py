@@ -36,9 +36,6 @@ def brute_force_square(fa, fb, lobe, n=300, vdd=1.2):
     return float(s.max())
 
 
-
-
-
 def brute_force_write_gap(fa, fb, lobe, n=400, vdd=1.2):
     """Write margin of a successful write butterfly by brute force (no rotated coordinates).
 

@@ -13,8 +13,6 @@
   PMOS precharge to VDD.
 """
 import dataclasses
-import os
-import shutil
 from pathlib import Path
 
 import pandas as pd
@@ -28,8 +26,6 @@ from bitcellmargins.datasheet import evaluate_spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells/sram6t/sram6t.sch"
-pytestmark = pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir()
-                                or shutil.which("ngspice") is None, reason="needs ngspice and the IHP PDK")
 
 
 @dataclasses.dataclass(frozen=True)

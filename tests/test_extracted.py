@@ -114,7 +114,6 @@ def _write(p, text):
 TOL_V = 0.005
 
 
-
 def require_kpex():
     """kpex is part of the install (make install builds build/pexvenv): missing is an error."""
     assert KPEX.exists(), f"{KPEX} missing: run `make install` (mk/pex.mk builds build/pexvenv)"

@@ -25,7 +25,7 @@ import pytest
 import yaml
 
 import kitflow
-from kitflow import REPO, PYTHON_EXE, draw, requires_kit, run
+from kitflow import REPO, PYTHON_EXE, draw, run
 
 SCH = REPO / "cells" / "sram6t" / "sram6t.sch"
 LAYOUT_PY = REPO / "cells" / "sram6t" / "layout.py"
@@ -35,8 +35,6 @@ FAULTS = yaml.safe_load((REPO / "tests" / "cases" / "faults.yaml").read_text())
 GATE = {("tt", 27.0, 1.2), ("sf", -40.0, 1.08), ("fs", 125.0, 1.08)}
 # rows the gate-condition plan measures (the others are NOT RUN here)
 MEASURED = {"read_snm", "wnm", "tran_write_margin"}
-
-pytestmark = requires_kit
 
 
 @pytest.fixture(scope="module")

@@ -133,6 +133,16 @@ def test_skipped_test_fails_the_run(tmp_path):
     assert r.returncode == 1 and "SKIPPED = FAILED" in r.stdout and "planted" in r.stdout
 
 
+def test_missing_kit_fails_the_run_instead_of_skipping(tmp_path):
+    """conftest.py: a missing tool or kit ends the run as a failure naming it (no test skips itself)."""
+    (tmp_path / "conftest.py").write_text((ROOT / "tests/conftest.py").read_text())
+    (tmp_path / "test_s.py").write_text("def test_ok():\n    pass\n")
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path)],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                       env=dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
+    assert r.returncode == 4 and "nokit/ihp-sg13g2" in r.stdout + r.stderr, r.stdout + r.stderr
+
+
 def test_characterize_exits_nonzero_when_a_spec_row_fails(tmp_path):
     """The pull-up-4x cell at sf 125 C 1.08 V does not write: tran_write_margin FAILs, the
     CLI exits 1, and results.csv and the datasheet are written first."""

@@ -1,9 +1,7 @@
 """High-sigma estimator: exact analytic limit states (no simulator) and the explicit
 mismatch-variable mechanism in ngspice (one tiny run)."""
-import os
 import shutil
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -97,14 +95,7 @@ def test_variables_of_the_cell():
     assert hs.physical(v, np.zeros(8))[0, 2] == pytest.approx(0.3e-6)
 
 
-needs_sim = pytest.mark.skipif(
-    shutil.which("ngspice") is None or shutil.which("xschem") is None
-    or not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir(),
-    reason="needs ngspice, xschem and the IHP PDK")
-
-
 @pytest.mark.sim
-@needs_sim
 def test_explicit_variables_in_ngspice(tmp_path):
     """All-zero variables = the kit's nominal deck; +3 sigma delvto on XMPDL raises Vread0(Q)."""
     from bitcellmargins.benches import BENCHES, parse_read

@@ -8,7 +8,6 @@ access devices drawn 16x (read-unstable at the full supply).
 """
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -25,8 +24,6 @@ from refs import brute_force_write_gap
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells/sram6t/sram6t.sch"
 CASES = ROOT / "tests/cases"
-needs_sim = pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir()
-                               or shutil.which("ngspice") is None, reason="needs ngspice and the IHP PDK")
 
 
 def _plan(tmp, name, benches, corner, temp, vdd):
@@ -44,7 +41,6 @@ def _run(tmp, cell, benches, corner, temp, vdd):
 
 
 # ---------------------------------------------------------------- 1. transient write
-@needs_sim
 def test_tran_write_of_a_cell_that_does_not_flip_is_a_failing_margin(tmp_path):
     """Pull-up drawn 4x, sf 125 C 1.08 V: the cell still holds its old value when the
     word line falls.  Old code: tw_margin +571 mV (PASS, the bit line alone was judged)."""
@@ -61,7 +57,6 @@ def test_tran_write_of_a_cell_that_does_not_flip_is_a_failing_margin(tmp_path):
 
 
 # ---------------------------------------------------------------- 2. VCELL-sweep RM
-@needs_sim
 def test_vcell_rm_of_a_read_unstable_cell_is_no_margin(tmp_path):
     """Access devices drawn 16x, tt 125 C 1.08 V: read-unstable at VCELL = VDD (the read
     butterfly is monostable: the read-0 level, 458 mV, drives the other side back to '1'
@@ -102,7 +97,6 @@ def test_vcell_rm_synthetic_sweeps(tmp_path):
 
 
 # ---------------------------------------------------------------- 3. WNM square
-@needs_sim
 def test_wnm_matches_brute_force_on_simulated_write_curves_at_fs(tmp_path):
     """fs 27 C 1.2 V, the drawn cell: the write lobe's waist lies below the diagonal.
     Brute force (squares moved through the lobe, tests/refs.py) 468 mV; old code 484.0 mV
@@ -178,7 +172,6 @@ def test_symbol_pins_match_their_schematics():
     assert checked >= 6
 
 
-@needs_sim
 def test_netlisting_with_stdin_not_a_terminal(tmp_path):
     """Every cell and bench netlists when stdin is an open pipe (`make test | tee`, CI)
     and when it is closed (`< /dev/null`)."""

@@ -16,14 +16,13 @@ import pytest
 
 import kitflow
 from bitcellmargins.nbl import sizes
-from kitflow import (REPO, check_layers, draw, gds_layers, project_xschemrc, require_xschem, requires_kit,
+from kitflow import (REPO, check_layers, draw, gds_layers, project_xschemrc, require_xschem,
                      xschem_lvs_netlist)
 
 LAYOUT_PY = REPO / "cells" / "nbl" / "layout.py"
 CAP_W, CAP_L = (sizes()[k] for k in ("cap_w", "cap_l"))
 TIMEOUT = 600
 
-pytestmark = requires_kit
 
 run_drc = functools.partial(kitflow.run_drc, timeout=TIMEOUT, strict=False)
 run_lvs = functools.partial(kitflow.run_lvs, timeout=TIMEOUT)

@@ -15,14 +15,12 @@ from pathlib import Path
 import pytest
 
 from kitflow import (REPO, KIT_XSCHEMRC, check_layers, draw, gds_layers,
-                     project_xschemrc, requires_kit, require_xschem, run_drc as kit_drc,
+                     project_xschemrc, require_xschem, run_drc as kit_drc,
                      run_lvs as kit_lvs, xschem_lvs_netlist)
 
 LAYOUT_PY = REPO / "cells" / "sram6t" / "layout.py"
 SCH = REPO / "cells" / "sram6t" / "sram6t.sch"
 TILE_SCH = REPO / "cells" / "sram6t" / "sram6t_2x2.sch"
-
-pytestmark = requires_kit
 
 
 def make_gds(out: Path, brk: str | None = None, tile: bool = False) -> str:

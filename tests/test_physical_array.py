@@ -20,7 +20,7 @@ import pytest
 
 import kitflow
 from kitflow import (REPO, check_layers, draw, gds_layers, project_xschemrc,
-                     require_xschem, requires_kit, xschem_lvs_netlist)
+                     require_xschem, xschem_lvs_netlist)
 
 PERI_PY = REPO / "cells" / "periphery" / "layout.py"
 ARRAY_PY = REPO / "cells" / "array16x16" / "layout.py"
@@ -29,7 +29,6 @@ SCHS = {"colperiph": REPO / "cells" / "periphery" / "colperiph.sch",
         "array16x16": REPO / "cells" / "array16x16" / "array16x16.sch"}
 TIMEOUT = 900
 
-pytestmark = requires_kit
 
 def run_drc(gds, top, rundir):
     """Kit run_drc.py, deep, full rule set (density = chip-level, off)."""

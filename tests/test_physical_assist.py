@@ -18,13 +18,12 @@ import pytest
 
 import kitflow
 from kitflow import (REPO, check_layers, draw, gds_layers, project_xschemrc,
-                     require_xschem, requires_kit, xschem_lvs_netlist)
+                     require_xschem, xschem_lvs_netlist)
 
 LAYOUT_PY = REPO / "cells" / "assist" / "layout.py"
 TOPS = ("vgndassist", "pchn")
 TIMEOUT = 600
 
-pytestmark = requires_kit
 
 # no asserts inside the worker threads: a missing result database shows up
 # as n None in test_drc_clean for that top only

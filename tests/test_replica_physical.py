@@ -17,9 +17,8 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 import kitflow
-from kitflow import REPO, check_layers, draw, gds_layers, requires_kit
+from kitflow import REPO, check_layers, draw, gds_layers
 
-pytestmark = requires_kit
 LAYOUT_PY = REPO / "cells" / "replica" / "layout.py"
 TOPS = ("replcell", "replcol", "sram16x16rt")
 SCHS = {t: REPO / "cells" / "replica" / f"{t}.sch" for t in TOPS}

@@ -1,7 +1,6 @@
 """Runner robustness: a killed run resumes without recomputing or losing rows,
 and a Dask cluster (with a worker killed mid-run) gives the local pool's results."""
 import os
-import shutil
 import signal
 import subprocess
 import sys
@@ -16,8 +15,6 @@ from bitcellmargins.characterize import characterize
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells/sram6t/sram6t.sch"
-pytestmark = pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir()
-                                or shutil.which("ngspice") is None, reason="needs ngspice and the IHP PDK")
 PLAN = ("benches: [hold_butterfly, read_butterfly]\nsets:\n"
         "  - {name: mc, corners: [tt, ss], temperatures: [27], vdd: [1.2], mc: {samples: 14, seed: 3}}\n")
 METRICS = ["hold_snm", "read_snm", "vread0_l", "vtrip_r"]
@@ -60,7 +57,7 @@ def test_killed_run_resumes_without_recomputing(reference, tmp_path):
 
 
 def test_dask_cluster_matches_local_pool_with_a_worker_killed(reference, tmp_path):
-    distributed = pytest.importorskip("dask.distributed")
+    import dask.distributed as distributed     # a test dependency (pyproject [test])
     ref, plan = reference
     with distributed.LocalCluster(n_workers=2, threads_per_worker=1, processes=True,
                                   dashboard_address=None) as cluster, distributed.Client(cluster) as client:

@@ -17,12 +17,11 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from kitflow import REPO, draw, requires_kit, require_xschem, run_drc, run_lvs
+from kitflow import REPO, draw, require_xschem, run_drc, run_lvs
 from bitcellmargins.netlist import NetlistError
 from bitcellmargins.physical import PhysicalError, Tools, lvs_netlist
 from bitcellmargins.signoff import not_met_rows, signoff, spec_failures
 
-pytestmark = requires_kit
 
 CELL = REPO / "cells" / "sram6t_lv"
 SCH = CELL / "sram6t_lv.sch"

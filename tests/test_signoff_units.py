@@ -102,7 +102,6 @@ def test_spec_views_side_by_side(tmp_path):
     assert "old table" not in text and "## Corners\n\nkeep" in text and "| brief |" in text
 
 
-
 def test_compare_ports():
     compare_ports(["BL", "blb", "WL"], ["bl", "BLB", "WL"], "a.py", "a.sch")
     with pytest.raises(PhysicalError, match=r"a\.py: ports: .*a\.sch: missing VSUB; extra SUB"):

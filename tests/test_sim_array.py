@@ -1,14 +1,7 @@
 """The array level (after the bitcell, as OpenRAM orders its tests): the reduced
 write-and-read pattern on the 16x16 schematic and the pattern generator itself."""
-import os
-import shutil
-from pathlib import Path
-
-import pytest
 
 from bitcellmargins import pattern as P
-
-PDK_OK = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir() and shutil.which("ngspice")
 
 
 def test_march_c_minus_has_ten_n_operations_and_expected_reads():
@@ -43,7 +36,6 @@ def test_stimulus_has_one_source_per_control():
     assert wl1.count("'vdd'") == 6
 
 
-@pytest.mark.skipif(not PDK_OK, reason="needs ngspice and the IHP PDK")
 def test_reduced_pattern_passes_on_the_schematic_array(tmp_path):
     df = P.run_all(["reduced"], ["tt"], [27.0], [1.2], tmp_path, which=P.reduced(), workers=1)
     r = df.iloc[0]

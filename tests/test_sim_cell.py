@@ -5,7 +5,6 @@ the quick plan (5 corners nominal + 24 MC samples at tt) is shared by the
 tests of this module.
 """
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -22,8 +21,6 @@ from refs import brute_force_square, rank_by_set
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells/sram6t/sram6t.sch"
-pytestmark = pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir()
-                                or shutil.which("ngspice") is None, reason="needs ngspice and the IHP PDK")
 
 
 @pytest.fixture(scope="module")

@@ -12,7 +12,6 @@
 """
 import dataclasses
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -24,8 +23,6 @@ from bitcellmargins.benches import BENCHES, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells/sram6t/sram6t.sch"
-pytestmark = pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir()
-                                or shutil.which("ngspice") is None, reason="needs ngspice and the IHP PDK")
 Q1 = {"q1": {"q0": "vdd"}}
 
 

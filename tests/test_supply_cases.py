@@ -11,8 +11,6 @@
 * the bounce lasting the whole read costs the margin a 50 ps edge pulse does not.
 """
 import dataclasses
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -23,8 +21,6 @@ from bitcellmargins.characterize import characterize
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells/sram6t/sram6t.sch"
-pytestmark = pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir()
-                                or shutil.which("ngspice") is None, reason="needs ngspice and the IHP PDK")
 Q1 = {"q1": {"q0": "vdd"}}
 C = S.Case
 

@@ -8,12 +8,11 @@ The layout scripts and the LEF reader need klayout.db: they run under $PYTHON_EX
 from __future__ import annotations
 
 import re
-import shutil
 
 import pytest
 
 import kitflow
-from kitflow import PYTHON_EXE, REPO, draw, requires_kit
+from kitflow import PYTHON_EXE, REPO, draw
 
 from bitcellmargins.views.lef import parse_lef
 from bitcellmargins.views.verilog import POWER, SIGNALS
@@ -21,8 +20,6 @@ from bitcellmargins.views.verilog import POWER, SIGNALS
 VIEWS = REPO / "cells" / "array16x16" / "views"
 MAC_LEF, CELL_LEF = VIEWS / "sram16x16.lef", VIEWS / "sram6t.lef"
 TECH_LEF = kitflow.KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
-
-pytestmark = requires_kit
 
 
 @pytest.fixture(scope="module")
@@ -81,7 +78,6 @@ def test_lef_pins_are_the_verilog_ports():
         assert mac["pins"][n]["direction"] == d.upper()
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="needs OpenROAD")
 def test_openroad_reads_the_lefs(tmp_path):
     tcl = tmp_path / "read.tcl"
     tcl.write_text("\n".join([f"read_lef {TECH_LEF}", f"read_lef {CELL_LEF}", f"read_lef {MAC_LEF}",

@@ -5,9 +5,7 @@ an (SAE transition, DOUT load) point off the table grid; a file with a wrong arc
 fails that check."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,7 +16,6 @@ from bitcellmargins.views.liberty import LibertyError, read_access, read_liberty
 REPO = Path(__file__).resolve().parents[1]
 VIEWS = REPO / "cells" / "array16x16" / "views"
 LIBS = {C.corner_name(*c): VIEWS / f"sram16x16_{C.corner_name(*c)}.lib" for c in C.CORNERS}
-PDK_OK = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir() and shutil.which("ngspice")
 SLEW, LOAD = 0.05, 0.015          # ns, pF: between the grid points (0.02/0.1 ns, 0.008/0.03 pF)
 
 
@@ -52,8 +49,6 @@ def test_liberty_numbers_are_physical():
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     """Direct ngspice SAE -> DOUT0 (rise, fall) on one column, every corner (2 workers)."""
-    if not PDK_OK:
-        pytest.skip("needs ngspice and the IHP PDK")
     from concurrent.futures import ThreadPoolExecutor
 
     from bitcellmargins.views import macrosim as M
@@ -91,7 +86,6 @@ def test_a_wrong_arc_fails(measured, tmp_path):
         check(p2, measured["tt_1p20V_27C"])
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="needs OpenSTA")
 def test_opensta_reads_every_corner_and_times_the_paths(tmp_path):
     from bitcellmargins.views.sta import parse_report, run_sta
     for tag, lib in LIBS.items():

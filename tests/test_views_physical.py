@@ -10,9 +10,8 @@ import re
 import pytest
 
 import kitflow
-from kitflow import REPO, check_layers, draw, gds_layers, requires_kit
+from kitflow import REPO, check_layers, draw, gds_layers
 
-pytestmark = requires_kit
 CS_PY, MAC_PY = REPO / "cells" / "colsense" / "layout.py", REPO / "cells" / "sram16x16" / "layout.py"
 SCHS = {"colsense": REPO / "cells" / "colsense" / "colsense.sch",
         "sram16x16": REPO / "cells" / "sram16x16" / "sram16x16.sch"}

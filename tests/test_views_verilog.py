@@ -4,9 +4,7 @@ pattern set in iverilog against the transistor-level macro reads (committed from
 word; a flipped transistor-level bit fails; the X cases of the model."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -20,9 +18,7 @@ REPO = Path(__file__).resolve().parents[1]
 VIEWS = REPO / "cells" / "array16x16" / "views"
 MODEL = VIEWS / "sram16x16.v"
 READS = VIEWS / "macro_reads.csv"
-PDK_OK = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir() and shutil.which("ngspice")
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 PATS = {**P.patterns(), **P.reduced()}
 
 
@@ -38,7 +34,6 @@ def test_model_parameters_are_the_tt_liberty():
     assert 0.1 < float(prm["T_ACC_R"]) < 1.0 and 0.1 < float(prm["T_ACC_F"]) < 1.0
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="needs verilator")
 def test_verilator_lint_clean(tmp_path):
     """The model alone (with/without power pins) and inside the march_c- testbench (--timing)."""
     tb = tmp_path / "tb.v"
@@ -68,7 +63,6 @@ def test_a_flipped_transistor_level_bit_fails(tmp_path):
     assert len(d) == 1 and d[0].startswith(f"op {k} row {row}:"), d
 
 
-@pytest.mark.skipif(not PDK_OK, reason="needs ngspice and the IHP PDK")
 def test_reduced_pattern_live_in_ngspice(tmp_path):
     from bitcellmargins.views import macrosim as M
     ops = P.reduced()["reduced"]

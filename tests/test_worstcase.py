@@ -2,8 +2,6 @@
 supply high-sigma variables: pure checks, the sign convention of the kit's delvto in
 ngspice, and the worst-case read against the nominal read (tt 27 C 1.2 V)."""
 import math
-import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -15,9 +13,6 @@ from bitcellmargins.netlist import pdk_env
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells/sram6t/sram6t.sch"
-needs_kit = pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2").is_dir()
-                               or shutil.which("ngspice") is None or shutil.which("xschem") is None,
-                               reason="needs ngspice, xschem and the IHP PDK")
 
 
 def test_pair_at_6p1_sigma():
@@ -25,7 +20,6 @@ def test_pair_at_6p1_sigma():
     assert 2 * W.SIGMA_DEVICE / math.sqrt(2) == pytest.approx(6.1)
 
 
-@needs_kit
 def test_read_worst_assignment_and_values():
     a = W.read_worst_assign("L")
     assert a == {"XMPGL": "strong", "XMPDL": "weak", "XMPUL": "strong",
@@ -40,7 +34,6 @@ def test_read_worst_assignment_and_values():
     assert all(ln.startswith("alter @n.x1.xmp") for ln in lines)
 
 
-@needs_kit
 def test_positive_delvto_weakens_both_device_types(tmp_path):
     """The sign convention shift_values relies on: +delvto lowers |Id| of NMOS and PMOS."""
     deck = tmp_path / "d.sp"
@@ -60,7 +53,6 @@ def test_positive_delvto_weakens_both_device_types(tmp_path):
     assert ip1 < 0.9 * ip0 and in1 < 0.9 * in0
 
 
-@needs_kit
 def test_handbook_worst_read_below_nominal(tmp_path):
     from bitcellmargins.characterize import characterize
     plan = tmp_path / "p.yaml"
