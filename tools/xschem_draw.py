@@ -21,8 +21,8 @@ class Sch:
     def mos(self, kind, name, x, y, d, g, s, b, w, l=0.13, m=1):
         """sg13_lv_{kind} at (x, y) with wire stubs and labels on its four pins."""
         sym = f"sg13_lv_{kind}"
-        self.L.append(f"C {{sg13g2_pr/{sym}.sym}} {x} {y} 0 0 {{name={name}\nl={l}u\nw={w}u\nng=1\nm=1\n"
-                      f"model={sym}\nspiceprefix=X\n}}".replace("\nm=1\n", f"\nm={m}\n"))
+        self.L.append(f"C {{sg13g2_pr/{sym}.sym}} {x} {y} 0 0 {{name={name}\nl={l}u\nw={w}u\nng=1\nm={m}\n"
+                      f"model={sym}\nspiceprefix=X\n}}")
         top, bot = (d, s) if kind == "nmos" else (s, d)
         self.L.append(f"N {x+20} {y-50} {x+20} {y-30} {{lab={top}}}")
         self.lab(x + 20, y - 50, top, 3)

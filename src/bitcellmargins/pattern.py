@@ -167,19 +167,25 @@ def array_netlist(workdir, array_netlist_file=None, assist=False):
     body = [ln for ln in text.splitlines()[1:] if not re.match(r"^\s*\.end\s*$", ln, flags=re.I)]
     text = "\n".join(body) + "\n"
     if array_netlist_file:
-        ext = Path(array_netlist_file).read_text()
-        if not re.search(r"^\.subckt\s+array16x16\b", ext, flags=re.I | re.M):
-            raise NetlistError(f"{array_netlist_file}: no .subckt array16x16")
-        sch_ports = _subckt_ports(text, "array16x16")
         # the array's own hierarchy goes; other blocks of the bench (the assist) stay
-        text = re.sub(r"^\.subckt\s+(array16x16|sram6t|colperiph|wldrv)\b.*?^\.ends\b[^\n]*\n?", "", text,
-                      flags=re.I | re.M | re.S)
-        text += _order_ports(re.sub(r"^\s*\.end\s*$", "", ext, flags=re.I | re.M), "array16x16",
-                             sch_ports, array_netlist_file)
-        # the extracted array (~11k nodes, ~54k C, ~10k R) runs >5x faster with KLU than with
-        # ngspice's default sparse solver (kpex RC array at tt: 0.4 ns in 52 s vs > 240 s)
-        text += "* extracted array: KLU sparse solver\n.option klu\n"
+        text = substitute_array(text, array_netlist_file, drop=("array16x16", "sram6t", "colperiph", "wldrv"))
     return text
+
+
+def substitute_array(text, array_file, drop=("array16x16",)):
+    """``text`` (a bench netlist) with ``.subckt array16x16`` taken from ``array_file`` (e.g.
+    the extracted array of make pex-array; ports matched by name, _order_ports) and the KLU
+    solver; the subcircuits ``drop`` are removed from ``text`` first (keep the ones other
+    blocks of the bench still use)."""
+    ext = Path(array_file).read_text()
+    if not re.search(r"^\.subckt\s+array16x16\b", ext, flags=re.I | re.M):
+        raise NetlistError(f"{array_file}: no .subckt array16x16")
+    sch_ports = _subckt_ports(text, "array16x16")
+    text = re.sub(rf"^\.subckt\s+({'|'.join(drop)})\b.*?^\.ends\b[^\n]*\n?", "", text, flags=re.I | re.M | re.S)
+    text += _order_ports(re.sub(r"^\s*\.end\s*$", "", ext, flags=re.I | re.M), "array16x16", sch_ports, array_file)
+    # the extracted array (~11k nodes, ~54k C, ~10k R) runs >5x faster with KLU than with
+    # ngspice's default sparse solver (kpex RC array at tt: 0.4 ns in 52 s vs > 240 s)
+    return text + "* extracted array: KLU sparse solver\n.option klu\n"
 
 
 def _subckt_ports(text, name):

@@ -294,25 +294,13 @@ def run_study(study, out, workers=2, block=None, label="schematic", progress=Fal
 
 # ----------------------------------------------------------------- self-timed patterns
 def rt_body(workdir, block=None, array=None):
-    """The self-timed macro bench netlist (benches/macro_pattern_rt.sch) without its input
-    sources and .end; ``block``: a SPICE file with .subckt replcol in place of the schematic's;
-    ``array``: a SPICE file with .subckt array16x16 (the extracted array of make pex-array,
-    ports matched by name as in bitcellmargins.pattern, KLU solver)."""
+    """The self-timed macro bench (benches/macro_pattern_rt.sch) as views.macrosim.macro_body
+    gives it; ``block``: a SPICE file with .subckt replcol in place of the schematic's;
+    ``array``: a SPICE file with .subckt array16x16 (the extracted array of make pex-array)."""
     from .characterize import substitute_block
-    from .netlist import xschem_netlist
-    from .pattern import _order_ports, _subckt_ports
-    text = xschem_netlist(BENCH_DIR / "macro_pattern_rt.sch", workdir).read_text()
-    text = re.sub(r"^\*\*(\.subckt|\.ends)", r"*\1", text, flags=re.M)
-    text = re.sub(r"^V(WLIN|WE|DIN)\d+ .*\n|^V(PCHB|RWLIN) .*\n", "", text, flags=re.M | re.I)
-    if block:
-        text = substitute_block(text, "replcol", block)
-    if array:
-        ports = _subckt_ports(text, "array16x16")
-        text = re.sub(r"^\.subckt\s+array16x16\b.*?^\.ends\b[^\n]*\n?", "", text, flags=re.I | re.M | re.S)
-        ext = re.sub(r"^\s*\.end\s*$", "", Path(array).read_text(), flags=re.I | re.M)
-        text += _order_ports(ext, "array16x16", ports, array) + "\n.option klu\n"
-    body = [ln for ln in text.splitlines()[1:] if not re.match(r"^\s*\.end\s*$", ln, flags=re.I)]
-    return "\n".join(body) + "\n"
+    from .views import macrosim as MS
+    text = MS.macro_body(workdir, "macro_pattern_rt.sch", array)
+    return substitute_block(text, "replcol", block) if block else text
 
 
 def rwlin_source(ops, vdd):
@@ -322,21 +310,13 @@ def rwlin_source(ops, vdd):
 
 
 def rt_deck(ops, corner, temp, vdd, body, tag, cload=5e-15):
-    from . import pattern as P
+    """views.macrosim.deck with the read word-line clock in place of the SAE pulse, and the
+    waveforms of SAE, the 16 bit-line pairs and the read rows' word lines."""
     from .views import macrosim as MS
-    meas = [f"meas tran do_{k}_{c} find v(dout{c}) at={(k + MS.SAMPLE) * P.T:.6g}"
-            for k, op in enumerate(ops) if op[0] == "r" for c in range(P.N)]
-    waves = ["v(xmac.sae)"] + [f"v(xmac.xmac.bl{c}) v(xmac.xmac.blb{c})" for c in range(P.N)] + [
+    waves = ["v(xmac.sae)"] + [f"v(xmac.xmac.bl{c}) v(xmac.xmac.blb{c})" for c in range(MS.N)] + [
         f"v(xmac.xmac.xarr.wl{r})" for r in sorted({op[1] for op in ops if op[0] == "r"})]
-    return "\n".join([f"* self-timed pattern {tag}", f".lib cornerMOSlv.lib mos_{corner}", f".temp {temp:g}",
-                      f".param vdd={vdd:g} vgnd=0",
-                      # 1 Tohm from every node to ground: the replica's colperiph has its write driver off
-                      # for good (WE = DIN = VSS), so the node between MNBR1 and MNBR2 floats on junction
-                      # leakage alone; at ss -40 C the transient stalled at 0.3 ps without it (1 pA/V)
-                      ".option rshunt=1e12",
-                      body, *P.stimulus(ops, vdd), rwlin_source(ops, vdd),
-                      *MS.loads(cload), ".control", "set noaskquit", f"tran {P.TSTEP:g} {len(ops) * P.T:.6g}",
-                      *meas, f"wrdata {tag}.wave " + " ".join(waves), "quit", ".endc", ".end", ""])
+    return MS.deck(ops, corner, temp, vdd, body, cload, f"self-timed pattern {tag}",
+                   extra=[f"wrdata {tag}.wave " + " ".join(waves)], strobe=rwlin_source(ops, vdd))
 
 
 def run_rt_pattern(name, ops, corner, temp, vdd, workdir, body, label="schematic", timeout=7200, reuse=False):
@@ -355,11 +335,8 @@ def run_rt_pattern(name, ops, corner, temp, vdd, workdir, body, label="schematic
         row.update(status="error", reason=f"no measurements (simulation failed): {log.strip()[-300:]}")
         return row
     words = MS.read_words(ops, vals, vdd)
-    bad = 0
+    bad = MS.bad_bits(ops, words)
     reads = [op for op in ops if op[0] == "r"]
-    for (k, r, got), op in zip(words, reads):
-        want = format(op[2], f"0{P.N}b")
-        bad += sum(a != b for a, b in zip(got, want))
     a = np.loadtxt(wave, ndmin=2)
     t = a[:, 0]
     col = {n: a[:, 2 * i + 1] for i, n in enumerate(
@@ -483,12 +460,10 @@ def pex_macro(out, report, workers=2, array=ROOT / "build/array16x16/pex/array16
     pex-array) with the extracted replica column (self-timed, sram16x16rt) and, for comparison,
     with the fixed SAE strobe of the hand-over macro (sram16x16, SAE 0.55-0.90 T: the Liberty's
     timing) -> report (Markdown).  ~12 min per run (KLU)."""
-    import re as _re
     from concurrent.futures import ThreadPoolExecutor
 
     from . import pattern as P
     from .datasheet import _md_table
-    from .pattern import _order_ports, _subckt_ports
     from .views import macrosim as MS
     out = Path(out)
     for f, how in ((array, "make pex-array"), (block, "make pex-replica")):
@@ -497,20 +472,15 @@ def pex_macro(out, report, workers=2, array=ROOT / "build/array16x16/pex/array16
     ops = P.reduced()["reduced"]
     rt = run_patterns([("reduced", PEX_MACRO)], out / "selftimed", workers, "extracted", block=block, array=array,
                       reuse=True)
-    body = MS.macro_body(out / "fixed" / "netlists")
-    ports = _subckt_ports(body, "array16x16")
-    body = _re.sub(r"^\.subckt\s+array16x16\b.*?^\.ends\b[^\n]*\n?", "", body, flags=_re.I | _re.M | _re.S)
-    ext = _re.sub(r"^\s*\.end\s*$", "", Path(array).read_text(), flags=_re.I | _re.M)
-    body += _order_ports(ext, "array16x16", ports, array) + "\n.option klu\n.option rshunt=1e12\n"
+    body = MS.macro_body(out / "fixed" / "netlists", array=array)
 
     def fixed(c):
         t0 = time.time()
         vals, log, _ = MS.run_ngspice(MS.deck(ops, *c, body, title="fixed strobe, extracted array"),
                                       out / "fixed" / "runs", f"fixed_{_tag(*c)}", 7200, reuse=True)
         words = MS.read_words(ops, vals, c[2])
-        bad = sum(a != b for (_, _, got), op in zip(words, [o for o in ops if o[0] == "r"])
-                  for a, b in zip(got, format(op[2], f"0{P.N}b")))
-        return dict(corner=c[0], temp=c[1], vdd=c[2], bad=bad if vals else np.nan, seconds=time.time() - t0,
+        return dict(corner=c[0], temp=c[1], vdd=c[2], bad=MS.bad_bits(ops, words) if vals else np.nan,
+                    seconds=time.time() - t0,
                     words=";".join(f"{r}:{w}" for _, r, w in words))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         fx = pd.DataFrame(list(ex.map(fixed, PEX_MACRO)))
@@ -607,67 +577,50 @@ def sweep(out, report, workers=2):
 
 
 def main(argv=None):
+    """One sub-command per study; each takes its own paths (``opts``: option -> default)."""
     import argparse
+    from . import replica_report as RR
+    cmds = {   # name: (help, {option: default}, run(args) -> message)
+        "run": ("run a study (replica_read, sa_offset, self-timed patterns)",
+                {"--study": "gate", "--out": "build/replica", "--workers": 2, "--block": None, "--label": "schematic"},
+                lambda a: (lambda df: f"{len(df)} rows, {int((df.status != 'ok').sum())} failed -> "
+                                      f"{Path(a.out) / 'results.csv'}")(
+                    run_study(a.study, a.out, a.workers, a.block, a.label))),
+        "resim": ("schematic vs extracted replcol",
+                  {"--pex": "build/replica/pex/replcol_extracted.spice", "--out": "build/replica/resim",
+                   "--report": "cells/replica/reports/resim.md", "--workers": 2},
+                  lambda a: f"{len(resim(a.pex, a.out, a.report, a.workers))} rows -> {a.report}"),
+        "report": ("cells/replica/datasheet.md from the signoff study",
+                   {"--results": "build/replica/signoff/results.csv", "--out": "cells/replica/datasheet.md",
+                    "--spec": "cells/replica/spec.yaml"},
+                   lambda a: f"datasheet -> {RR.write_datasheet(a.results, a.spec, a.out)}"),
+        "pex-gate": ("extract replcol and run the self-timed pattern with it (CI)",
+                     {"--out": "build/gate/replica/pex", "--workers": 2},
+                     lambda a: pex_gate(a.out, a.workers)[["corner", "temp", "vdd", "status", "rt_bad_bits",
+                                                           "rt_max_sae_delay"]].to_string()),
+        "pex-macro": ("the reduced pattern on the extracted array: replica vs fixed strobe",
+                      {"--out": "build/replica/pexmacro", "--report": "cells/replica/reports/pex_macro.md",
+                       "--workers": 3},
+                      lambda a: (pex_macro(a.out, a.report, a.workers), f"-> {a.report}")[1]),
+        "sweep": ("design sweep of the RBL load (MCR width) -> reports/design_sweep.md",
+                  {"--out": "build/replica/sweep", "--report": "cells/replica/reports/design_sweep.md",
+                   "--workers": 2},
+                  lambda a: sweep(a.out, a.report, a.workers).to_string()),
+        "array-section": ("the read-timing / write-Vmin section of the array datasheet",
+                          {"--results": "build/replica/signoff/results.csv", "--nbl": "cells/nbl/datasheet.md",
+                           "--out": "cells/array16x16/datasheet.md"},
+                          lambda a: f"section -> {RR.write_array_section(a.out, a.results, a.nbl)}"),
+    }
     ap = argparse.ArgumentParser(prog="python -m bitcellmargins.replica", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    r = sub.add_parser("run", help="run a study (replica_read, sa_offset, self-timed patterns)")
-    r.add_argument("--study", choices=sorted(STUDIES), default="gate")
-    r.add_argument("--out", default="build/replica")
-    r.add_argument("--workers", type=int, default=2)
-    r.add_argument("--block", default=None, help="a SPICE file with .subckt replcol (e.g. the extracted view)")
-    r.add_argument("--label", default="schematic")
-    x = sub.add_parser("resim", help="schematic vs extracted replcol")
-    x.add_argument("--pex", default="build/replica/pex/replcol_extracted.spice")
-    x.add_argument("--out", default="build/replica/resim")
-    x.add_argument("--report", default="cells/replica/reports/resim.md")
-    x.add_argument("--workers", type=int, default=2)
-    d = sub.add_parser("report", help="cells/replica/datasheet.md from the signoff study")
-    d.add_argument("--results", default="build/replica/signoff/results.csv")
-    d.add_argument("--out", default="cells/replica/datasheet.md")
-    d.add_argument("--spec", default="cells/replica/spec.yaml")
-    g = sub.add_parser("pex-gate", help="extract replcol and run the self-timed pattern with it (CI)")
-    g.add_argument("--out", default="build/gate/replica/pex")
-    g.add_argument("--workers", type=int, default=2)
-    e = sub.add_parser("pex-macro", help="the reduced pattern on the extracted array: replica vs fixed strobe")
-    e.add_argument("--out", default="build/replica/pexmacro")
-    e.add_argument("--report", default="cells/replica/reports/pex_macro.md")
-    e.add_argument("--workers", type=int, default=3)
-    w = sub.add_parser("sweep", help="design sweep of the RBL load (MCR width) -> reports/design_sweep.md")
-    w.add_argument("--out", default="build/replica/sweep")
-    w.add_argument("--report", default="cells/replica/reports/design_sweep.md")
-    w.add_argument("--workers", type=int, default=2)
-    s = sub.add_parser("array-section", help="the read-timing / write-Vmin section of the array datasheet")
-    s.add_argument("--results", default="build/replica/signoff/results.csv")
-    s.add_argument("--nbl", default="cells/nbl/datasheet.md")
-    s.add_argument("--out", default="cells/array16x16/datasheet.md")
+    for name, (hlp, opts, _) in cmds.items():
+        p = sub.add_parser(name, help=hlp)
+        for o, dflt in opts.items():
+            p.add_argument(o, default=dflt, type=type(dflt) if dflt is not None else str,
+                           **({"choices": sorted(STUDIES)} if o == "--study" else {}))
     a = ap.parse_args(argv)
     t0 = time.time()
-    if a.cmd == "run":
-        df = run_study(a.study, a.out, a.workers, a.block, a.label)
-        print(f"{len(df)} rows, {int((df.status != 'ok').sum())} failed -> {Path(a.out) / 'results.csv'} "
-              f"({time.time() - t0:.0f} s)")
-        return 0
-    if a.cmd == "resim":
-        df = resim(a.pex, a.out, a.report, a.workers)
-        print(f"{len(df)} rows -> {a.report}")
-        return 0
-    if a.cmd == "pex-macro":
-        rt, fx = pex_macro(a.out, a.report, a.workers)
-        print(f"-> {a.report}")
-        return 0
-    if a.cmd == "pex-gate":
-        df = pex_gate(a.out, a.workers)
-        print(df[["corner", "temp", "vdd", "status", "rt_bad_bits", "rt_max_sae_delay"]].to_string())
-        return 0
-    if a.cmd == "sweep":
-        print(sweep(a.out, a.report, a.workers).to_string())
-        return 0
-    if a.cmd == "array-section":
-        from .replica_report import write_array_section
-        print(f"section -> {write_array_section(a.out, a.results, a.nbl)}")
-        return 0
-    from .replica_report import write_datasheet
-    print(f"datasheet -> {write_datasheet(a.results, a.spec, a.out)}")
+    print(f"{cmds[a.cmd][2](a)} ({time.time() - t0:.0f} s)")
     return 0
 
 

@@ -149,8 +149,6 @@ def write_datasheet(results, spec_path, out_md):
     out_md = Path(out_md)
     outdir = out_md.parent
     df = pd.read_csv(results)
-    # the paired margin rows, recomputed here with the fixed-delay columns (R.sense_margin_rows)
-    df = pd.concat([df[df.bench != "sense_margin"], R.sense_margin_rows(df)], ignore_index=True)
     # the extracted replica column's self-timed patterns (make resim-replica) for the row that names the view
     ext = results.parent.parent / "resim" / "patterns" / "patterns_extracted.csv"
     if ext.exists():

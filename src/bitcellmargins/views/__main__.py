@@ -168,7 +168,6 @@ def cmd_gate(a):
             r.update(status="error", reason=str(e)[:300])
         rows.append(r)
     ops = P.reduced()["reduced"]
-    exp = [(k, op[1], format(op[2], "016b")) for k, op in enumerate(ops) if op[0] == "r"]
 
     def pattern(cond):
         """The reduced pattern on the transistor-level macro at a gate condition, against the
@@ -178,7 +177,7 @@ def cmd_gate(a):
         try:
             w = M.run_macro_pattern("reduced", ops, corner, temp, vdd, out / "runs", body)["words"]
             v = run_iverilog(Path(a.model), testbench(ops), out / "iverilog" / C.corner_name(corner, temp, vdd))
-            bits = sum(x != y for (_, _, p), (_, _, q) in zip(w, exp) for x, y in zip(p, q))
+            bits = M.bad_bits(ops, w)
             r.update(status="ok", macro_bad_bits=bits, verilog_mismatch_words=len(compare_words(v, w)),
                      words=";".join(f"{row}:{word}" for _, row, word in w))
         except Exception as e:

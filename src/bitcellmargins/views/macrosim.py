@@ -25,13 +25,16 @@ SAMPLE = 0.98                      # DOUT sampled at (k + SAMPLE) T
 CLOAD = 5e-15                      # default DOUT load (F)
 
 
-def macro_body(workdir) -> str:
-    """The macro bench netlist body (benches/macro_pattern.sch through xschem) without its
-    input sources and .end."""
-    text = xschem_netlist(BENCH_DIR / "macro_pattern.sch", workdir).read_text()
+def macro_body(workdir, bench="macro_pattern.sch", array=None) -> str:
+    """The macro bench netlist body (``benches/<bench>`` through xschem: the hand-over macro, or
+    macro_pattern_rt.sch, the self-timed one) without its input sources and .end; ``array``: a
+    SPICE file with .subckt array16x16 in place of the schematic array (pattern.substitute_array)."""
+    text = xschem_netlist(BENCH_DIR / bench, workdir).read_text()
     text = re.sub(r"^\*\*(\.subckt|\.ends)", r"*\1", text, flags=re.M)
     # the bench's 0 V input sources make way for the run's stimulus
-    text = re.sub(r"^V(WLIN|WE|DIN)\d+ .*\n|^V(PCHB|SAE) .*\n", "", text, flags=re.M | re.I)
+    text = re.sub(r"^V(WLIN|WE|DIN)\d+ .*\n|^V(PCHB|SAE|RWLIN) .*\n", "", text, flags=re.M | re.I)
+    if array:
+        text = P.substitute_array(re.sub(r"^\s*\.end\s*$", "", text, flags=re.I | re.M), array)
     body = [ln for ln in text.splitlines()[1:] if not re.match(r"^\s*\.end\s*$", ln, flags=re.I)]
     return "\n".join(body) + "\n"
 
@@ -52,7 +55,9 @@ def loads(cload):
     return [f"CL{k} dout{k} 0 {c[k]:.4g}" for k in range(N)]
 
 
-def deck(ops, corner, temp, vdd, body, cload=CLOAD, title="macro pattern", extra=()):
+def deck(ops, corner, temp, vdd, body, cload=CLOAD, title="macro pattern", extra=(), strobe=None):
+    """The pattern deck; ``strobe``: the source line that times the sense (default the SAE
+    pulse of sae_source; the self-timed macro takes its read word-line clock instead)."""
     tstop = len(ops) * T
     meas = []
     for k, op in enumerate(ops):
@@ -65,7 +70,7 @@ def deck(ops, corner, temp, vdd, body, cload=CLOAD, title="macro pattern", extra
                       # a column's off write-driver devices floats on junction leakage; at ss -40 C the
                       # transient stalled at its first steps without it (1 pA/V)
                       ".option rshunt=1e12", body, *P.stimulus(ops, vdd),
-                      sae_source(ops, vdd), *loads(cload), ".control", "set noaskquit",
+                      strobe or sae_source(ops, vdd), *loads(cload), ".control", "set noaskquit",
                       f"tran {P.TSTEP:g} {tstop:.6g}", *meas, *extra, "quit", ".endc", ".end", ""])
 
 
@@ -108,6 +113,12 @@ def read_words(ops, vals, vdd):
         if op[0] == "r":
             out.append((k, op[1], "".join(bit(vals.get(f"do_{k}_{c}"), vdd) for c in reversed(range(N)))))
     return out
+
+
+def bad_bits(ops, words):
+    """Bits of the reads that differ from the written words (read_words' output; 'x' counts)."""
+    exp = [format(op[2], f"0{N}b") for op in ops if op[0] == "r"]
+    return sum(a != b for (_, _, got), want in zip(words, exp) for a, b in zip(got, want))
 
 
 def run_macro_pattern(name, ops, corner, temp, vdd, workdir, body, cload=CLOAD, timeout=7200):
